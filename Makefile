@@ -1,0 +1,45 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+CONFIG ?= signoff/slicer.toml
+BENCH ?= prbs
+CORNER ?= tt
+SIM_RUNS = build/signoff/slicer.sim.prbs/spec/prbs
+
+.PHONY: all stimuli sim plot test signoff check crossings clean
+
+all: stimuli
+
+stimuli: benches/stimuli/prbs.inc
+
+benches/stimuli/prbs.inc: benches/make_stimuli.py measure/pattern.py measure/offset.py measure/bursts.py measure/startup.py
+	$(PYTHON) benches/make_stimuli.py
+
+sim: stimuli
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+plot: stimuli
+	signoff sim $(CONFIG) prbs --corner tt
+	$(PYTHON) -m measure.plot $(SIM_RUNS)/tt_polarity_1_swing_0.04/prbs.txt $(SIM_RUNS)/tt_polarity_1_swing_0.3/prbs.txt doc/prbs_tt.png
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: stimuli
+	@mkdir -p build
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config | tee build/signoff.log; \
+		tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+	done
+
+check: test signoff
+	@echo "pending items (signoff/pending):"; cat signoff/pending
+
+crossings: stimuli
+	signoff sim $(CONFIG) $(BENCH) --corner ss --at temp=85
+	signoff sim $(CONFIG) $(BENCH) --corner ff --at vdd=1.62
+	signoff sim $(CONFIG) $(BENCH) --corner ff --at vdd=1.62,temp=-40
+
+clean:
+	rm -rf build

@@ -36,7 +36,7 @@ def read(path):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().splitlines()
-    if len(lines) < 3:
+    if len(lines) < 2:
         raise MeasureError(f"{path} holds no data")
     names = lines[0].split()
     try:

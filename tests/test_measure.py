@@ -34,7 +34,7 @@ def test_reader_takes_real_ngspice_output(tmp_path):
 def test_reader_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(MeasureError):
         waveform.read(tmp_path / "absent.txt")
-    (tmp_path / "short.txt").write_text("time v(a)\n")
+    (tmp_path / "short.txt").write_text("time v(a)\n\n")
     with pytest.raises(MeasureError):
         waveform.read(tmp_path / "short.txt")
     (tmp_path / "word.txt").write_text("time v(a)\n0 1\n1 nope\n2 3\n")
@@ -426,3 +426,22 @@ def test_plot_writes_a_png_and_refuses_a_missing_run(tmp_path):
     assert (tmp_path / "prbs.png").read_bytes()[:4] == b"\x89PNG"
     with pytest.raises(MeasureError):
         plot.plot([tmp_path / "absent.txt"], tmp_path / "other.png")
+
+
+# tiamp tails
+
+def test_tail_imbalance_takes_the_worst_ratio_in_both_orders():
+    from measure import tiamp
+    assert tiamp.imbalance(20.2e-6, 20e-6, 20e-6, 20e-6) == pytest.approx(1.0, abs=0.01)
+    assert tiamp.imbalance(20e-6, 20e-6, 20e-6, 20.4e-6) == pytest.approx(100 * (1 - 20 / 20.4), abs=0.01)
+    assert tiamp.imbalance(20.4e-6, 20.4e-6, 20e-6, 20e-6) == pytest.approx(2.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        tiamp.imbalance(20e-6, 0.0, 20e-6, 20e-6)
+
+
+def test_tiamp_figures_sign_of_the_threshold_error(tmp_path):
+    from measure import tiamp
+    write(tmp_path / "tiamp_dc.txt", ["thr", "tail_a1", "tail_a2", "tail_b1", "tail_b2"], [[0.9007, 2e-5, 2e-5, 2e-5, 2e-5]])
+    figures = tiamp.figures(waveform.read(tmp_path / "tiamp_dc.txt"))
+    assert figures["thr_err_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["tail_ratio_pct"] == pytest.approx(0.0)

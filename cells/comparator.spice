@@ -1,0 +1,43 @@
+.subckt comparator VDD VSS IB CLR CLR_B INP INN OUT
+
+* bias
+XM1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference diode, 1 uA/um
+XM2 tail1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ 240 uA within 0.2 V at ss
+XM3 tail2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 160 uA
+XM4 tail3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 80 uA
+
+* first preamp
+XM5 pre_n INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ pair offset near 1.7 mV rms, noise
+XM6 pre_p INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matches XM5
+XR1 VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 3.2k, gain near 6
+XR2 VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ matches XR1
+
+* second preamp
+XM7 mid_n pre_p tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ speed, offset divided by the first gain
+XM8 mid_p pre_n tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XM7
+XR3 VDD mid_n VSS sky130_fd_pr__res_high_po w=1.41 l=22 $ 5.5k, gain near 6
+XR4 VDD mid_p VSS sky130_fd_pr__res_high_po w=1.41 l=22 $ matches XR3
+
+* output stage
+XM9 diode_p mid_p tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ speed
+XM10 diode_n mid_n tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM9
+XM11 diode_p diode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at ss
+XM12 diode_n diode_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM11
+XM13 swing diode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA pull-up, l 0.5 for leakage
+XM14 sink diode_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM12
+XM15 sink sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same length as the pmos mirror
+XM16 swing sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 80 uA, output resistance sets the trip offset
+
+* clear
+XM17 sink CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns XM16 off, else it leaks 2 uA at ff
+XM18 swing CLR_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds swing high while CLR is high
+
+* output gate
+XM19 swing_b swing VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on swing
+XM20 swing_b swing VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt for leakage
+XM21 OUT swing_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ edges under 0.2 ns into buf_2
+XM22 OUT CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds OUT low
+XM23 nor_mid CLR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, twice the width
+XM24 OUT swing_b nor_mid VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM23
+
+.ends

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had not written it and had only the
+specification and the plan. Each line below is a fault they showed with a worked case, the fix that the
+plan then took, and the signoff row or run that now covers it. "None yet" means that nothing in the
+project exercises the case so far. Rows named here are in ``signoff/slicer.toml`` (locked rows come from
+the specification's table, the others are the project's own).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss, 1.62 V, -40 C, 300 mV: each TIAMP pair sees +-150 mV and nearly switches, so THR follows
+       the ratio of the tail currents (about 5 mV per 1 % at ss) rather than the average.
+     - serious
+     - split-tail res_high_po degeneration in each pair, long-channel tails that saturate within 0.1 V
+     - rows thr_err_300 and offset_sigma (both swings); row tail_ratio (tiamp_dc)
+   * - 2
+     - Release at 40 mV: the OTA rails during the attack and must swing the follower gate 0.5 to 0.8 V
+       once HOLD passes the peak, overshooting by 20 to 59 mV, which the bleed takes microseconds to
+       remove.
+     - serious
+     - follower gate clamped relative to HOLD, attack current set from the overshoot bound, followers
+       held off during CLR by steering the OTA input
+     - rows acquisition, thr_err_40, overshoot_40 and overshoot_300 (prbs)
+   * - 3
+     - 40 mV, tt: between refreshes the OTA output rails, so a hold refreshes only on runs of three or
+       more bits and the two holds carry different sawtooths, 1 to 5 mV of THR error.
+     - serious
+     - the gate clamp of case 2, so both detectors refresh every bit as mirror images
+     - rows thr_err_40, peak_error_40 and bottom_error_40 (prbs)
+   * - 4
+     - A 300 mV burst leaves IN at 0.75 V, RST clears both holds to IN and a 40 mV burst follows: VBT can
+       only rise on the bleed and the first 3.6 us slice wrong. PD release with IN at 0 V leaves VBT at
+       0 V for 35 us.
+     - serious
+     - CLR sets VPK below the lowest peak and VBT above the highest bottom (about 0.8 and 1.0 V) from a
+       gated res_high_po ladder
+     - rows burst_acquisition and burst_slice, sequences 1 (RST) and 3 (PD with IN at 0 V)
+   * - 5
+     - tt, bleed point: with OTA gains of 150 to 300 the hold loop has 13 to 24 degrees of margin.
+     - serious
+     - OTA gain near 40, margin taken over the whole range of follower current
+     - rows peak_pm and bottom_pm (det_loop sweeps the follower current from the bleed to 50 uA)
+   * - 6
+     - ss, 300 mV: with 100 ns of bias start-up the pattern's leading ones are gone before the bias is
+       up and acquisition passes 400 ns.
+     - serious
+     - bias and READY fast, attacks budgeted within the pattern's first runs, short attacks from the
+       clear levels
+     - rows acquisition (both polarities) and startup
+   * - 7
+     - 40 mV: the bottom follower's well on VBT couples 17 to 20 fC of gate swing onto the hold, putting
+       THR 2.1 to 2.5 mV high.
+     - serious
+     - well to IN, or a clamp that holds the coupling under 0.2 mV
+     - rows thr_err_40 and bottom_error_40
+   * - 8
+     - ss, 40 mV: VBT 0.88 V plus 0.73 V of Vsg leaves 10 mV for the bottom OTA tail.
+     - serious
+     - bottom OTA pair in deep weak inversion with a weak-inversion tail, follower sized for its attack
+       current
+     - row bottom_tail_vsd (det_loop) at every corner; prbs at ss
+   * - 9
+     - PD release: CLR fell a gate delay after PD while the bias took tens of ns, so the follower gates
+       floated; a supply ramp with PD and RST low never cleared the holds.
+     - moderate
+     - READY from the bias cell, CLR = RST or PD or not READY
+     - rows startup, clear_time and ramp_slice (startup); pd_current
+   * - 10
+     - The delay bench's falling step ended 30 mV past the trip, so a slow falling edge passed.
+     - moderate
+     - steps from trip - 30 to trip + 10 mV and from trip + 30 to trip - 10 mV, trip found per corner
+     - row cmp_delay (delay)
+   * - 11
+     - The noise bench held THR, leaving out the TIAMP, and divided by the gain at each frequency.
+     - moderate
+     - TIAMP in closed loop, holds from sources, integrated output noise over the low-frequency gain
+     - rows noise and noise_stretch (noise)
+   * - 12
+     - Mean THR cannot show a comparator trip point away from the preamplifier's balance.
+     - moderate
+     - thr_err_mv adds the trip offset of a second core swept in the same deck
+     - rows thr_err_40 and thr_err_300 (prbs)
+   * - 13
+     - ss: buf_2 takes 0.40 to 0.64 ns with slow input edges.
+     - moderate
+     - 0.45 ns for the buffer, output-stage edges of 0.2 ns or less
+     - row cmp_delay at ss
+   * - 14
+     - ss, IN at 0.9 V: standard-threshold clear switches barely conduct at mid-rail, so a short RST
+       leaves a high VPK.
+     - minor
+     - lvt transmission gates, RST at least 25 ns
+     - rows burst_acquisition and burst_slice, sequence 1 (25 ns RST)
+   * - 15
+     - The PRBS bench opened on seven ones at one polarity, so the bottom attack order was never
+       varied.
+     - minor
+     - IN rests at the first bit's opposite level, polarity 1 and -1 on every prbs row
+     - prbs rows at polarity 1 and -1
+   * - 16
+     - The CPU estimate left out the model's transistor runs and the faults.
+     - minor
+     - about 140 CPU-minutes planned, faults aimed at short benches
+     - CI time recorded in the README

@@ -5,7 +5,6 @@ xpdb PD VSS VSS VDD VDD pd_b sky130_fd_sc_hd__inv_2
 xclr RST PD ready VSS VSS VDD VDD clr sky130_fd_sc_hd__or3b_2
 xclrb clr VSS VSS VDD VDD clr_b sky130_fd_sc_hd__inv_2
 xladb clr pd_b VSS VSS VDD VDD ladder_b sky130_fd_sc_hd__nand2_1
-xlad ladder_b VSS VSS VDD VDD ladder sky130_fd_sc_hd__inv_1
 
 * blocks
 xbias VDD VSS PD pd_b ready ib_pk ib_bt ib_ti ib_cmp bias
@@ -15,18 +14,27 @@ xcore VDD VSS ib_ti ib_cmp clr clr_b IN vpk vbt thr thr dout core
 xout dout VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 
 * clear ladder
-* 4:1:4 units put the taps at 4/9 and 5/9 of VDD (0.80 and 1.00 V at 1.8 V)
-XMLP ladder_top ladder_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 % of the ladder
-XR1 ladder_top ladder_1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4 $ unit, about 1 kohm
-XR2 ladder_1 ladder_2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR3 ladder_2 ladder_3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR4 ladder_3 clear_high VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR5 clear_high clear_low VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR6 clear_low ladder_6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR7 ladder_6 ladder_7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR8 ladder_7 ladder_8 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR9 ladder_8 ladder_bottom VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XMLN ladder_bottom ladder VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 % of the ladder
+* 7:2:7 units put the taps at 7/16 and 9/16 of VDD (0.79 and 1.01 V at 1.8 V), low enough in impedance
+* to clear a hold within a 25 ns RST; the bottom switch follows CLR alone, so that in power-down the
+* ladder and both holds rest at VSS
+XMLP ladder_top ladder_b VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=6 ad=10.44 as=12.18 pd=82.9 ps=98.58 $ 100 ohm, long against leakage in power-down
+XR1 ladder_top ladder_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9 $ unit, about 280 ohm
+XR2 ladder_1 ladder_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR3 ladder_2 ladder_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR4 ladder_3 ladder_4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR5 ladder_4 ladder_5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR6 ladder_5 ladder_6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR7 ladder_6 clear_high VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR8 clear_high ladder_8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR9 ladder_8 clear_low VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR10 clear_low ladder_10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR11 ladder_10 ladder_11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR12 ladder_11 ladder_12 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR13 ladder_12 ladder_13 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR14 ladder_13 ladder_14 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR15 ladder_14 ladder_15 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XR16 ladder_15 ladder_bottom VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
+XMLN ladder_bottom clr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 ohm, matches the top switch
 
 * clear switches
 * lvt so that they conduct at mid-rail at ss, small so that the charge they inject at release stays near 1 mV

@@ -51,3 +51,20 @@ IB_BT compliance
    At L = 2 the sink missed its 3 % compliance over the bottom detector's node range (2.5 % at 1.62 V
    less margin). It is now L = 4, and its width (2.4 um) was set from simulation because the ratio to
    the L = 1 core diode is off by 1.33.
+
+Clear ladder
+------------
+
+Clear level of VBT below the highest bottom at ss
+   The first ladder (4:1:4 units of 1 kohm between a pfet_01v8 switch of 8/0.15 and an nfet_01v8 switch of
+   4/0.15) set VBT to 0.845 V at ss, below the highest bottom of a 40 mV swing (0.88 V), because the pfet
+   switch had several times the resistance of the nfet and pulled both taps down. The ladder is now 7:2:7
+   units of about 280 ohm, and the switches were sized in simulation for equal resistance (pfet 120/0.5,
+   nfet 8/0.15). The taps are 0.795 and 1.011 V at tt, 0.711 and 0.906 V at ss, 0.880 and 1.117 V at ff, on
+   the correct side of the lowest peak (0.92 V) and the highest bottom (0.88 V) at every corner. Because
+   they are fractions of VDD they cannot stay inside 0.93 to 1.10 V for VBT over the whole supply range.
+
+Leakage of the ladder in power-down
+   The bottom switch follows CLR alone, so that the ladder and both holds rest at VSS in power-down
+   instead of floating. The top switch then holds off the whole supply, so it is L = 0.5 rather than 0.15,
+   whose off current at ff (about 440 nA for 10 um) would have flowed through the ladder.

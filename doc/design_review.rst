@@ -51,7 +51,7 @@ First review
      - tt, bleed point: with OTA gains of 150 to 300 the hold loop has 13 to 24 degrees of margin.
      - serious
      - OTA gain near 40, margin taken over the whole range of follower current
-     - rows peak_pm and bottom_pm (det_loop sweeps the follower current from the bleed to 50 uA)
+     - rows peak_pm and bottom_pm (det_loop sweeps the follower current from the bleed to 10 uA, the attack current)
    * - 6
      - ss, 300 mV: with 100 ns of bias start-up the pattern's leading ones are gone before the bias is
        up and acquisition passes 400 ns.

@@ -63,7 +63,7 @@ def tiamp():
     report({"pm_deg": phase, "ugf_mhz": unity / 1e6})
 
 
-CURRENTS = ("0", "50n", "150n", "500n", "1.5u", "5u", "15u", "50u")
+CURRENTS = ("0", "50n", "150n", "500n", "1.5u", "5u", "10u")
 
 
 def detectors():

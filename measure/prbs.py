@@ -43,10 +43,15 @@ def acquisition(time, threshold, final, swing, start, wrong_starts):
 
 
 def overshoot(time, held, final, start, stop, sign):
-    """How far a hold went past its final value during acquisition, sign +1 for the peak, -1 for the bottom."""
-    inside = (time >= start) & (time <= stop)
+    """How far a hold went past its final value from the end of its attack (its first crossing of that
+    value in the attack direction, sign +1 for the peak and -1 for the bottom) until stop."""
+    edge = "rise" if sign > 0 else "fall"
+    ends = [moment for moment in crossings(time, held, final, edge) if start <= moment <= stop]
+    if not ends:
+        return 0.0
+    inside = (time >= ends[0]) & (time <= stop)
     if not np.any(inside):
-        raise MeasureError("no samples in the acquisition window")
+        raise MeasureError("no samples after the end of the attack")
     return max(0.0, float(np.max(sign * (held[inside] - final))))
 
 

@@ -19,8 +19,11 @@ def imbalance(tail_a1, tail_a2, tail_b1, tail_b2):
 
 def figures(waves):
     values = {name: float(column(waves, name)[0]) for name in ("thr", "tail_a1", "tail_a2", "tail_b1", "tail_b2")}
+    a1, a2, b1, b2 = (values[name] for name in ("tail_a1", "tail_a2", "tail_b1", "tail_b2"))
     return {
-        "tail_ratio_pct": imbalance(values["tail_a1"], values["tail_a2"], values["tail_b1"], values["tail_b2"]),
+        "tail_ratio_pct": imbalance(a1, a2, b1, b2),
+        "tail_sides_pct": 100 * max(abs(a1 / a2 - 1), abs(b1 / b2 - 1)),
+        "tail_pairs_pct": 100 * abs((a1 + a2) / (b1 + b2) - 1),
         "thr_err_mv": 1e3 * (values["thr"] - (PEAK + BOTTOM) / 2),
     }
 

@@ -163,22 +163,36 @@ def test_trip_comparator_must_switch_once_each_way():
         prbs.trip_offset(time, stimulus, 0.9 + 0 * time, never, VDD)
 
 
+def attacking(time, start_level, final, end, bump, bump_at):
+    """A hold that moves linearly from start_level to final by end, then carries a bump of bump volts."""
+    hold = np.interp(time, [0, pattern.START, end], [0.0, start_level, final])
+    return hold + bump * np.where((time > bump_at) & (time < bump_at + 10e-9), 1.0, 0.0)
+
+
 def test_detector_errors_and_worse_overshoot_in_both_orders():
     waves = synthetic_prbs(swing=0.3)
     time = waves["time"]
-    bump = np.where((time > 100e-9) & (time < 110e-9), 1.0, 0.0)
-    waves["vpk"] = waves["vpk"] + 0.004 * bump + 0.001
-    waves["vbt"] = waves["vbt"] - 0.007 * bump
+    waves["vpk"] = attacking(time, 0.8, 1.051, 100e-9, 0.004, 150e-9)
+    waves["vbt"] = attacking(time, 1.0, 0.75, 120e-9, -0.007, 200e-9)
     figures = prbs.figures(waves, VDD, 0.3, 1)
-    assert figures["ovs_mv"] == pytest.approx(7.0, abs=0.01)
-    assert figures["vpk_err_mv"] == pytest.approx(1.0, abs=0.01)
-    assert figures["vpk_shift_mv"] == pytest.approx(1.0, abs=0.01)
-    waves["vpk"] = 1.05 + 0.009 * bump
-    waves["vbt"] = 0.75 - 0.002 * bump - 0.0005
+    assert figures["ovs_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["vpk_err_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["vpk_shift_mv"] == pytest.approx(1.0, abs=0.05)
+    waves["vpk"] = attacking(time, 0.8, 1.05, 100e-9, 0.009, 150e-9)
+    waves["vbt"] = attacking(time, 1.0, 0.7495, 120e-9, -0.002, 200e-9)
     figures = prbs.figures(waves, VDD, 0.3, 1)
-    assert figures["ovs_mv"] == pytest.approx(9.0, abs=0.01)
-    assert figures["vbt_shift_mv"] == pytest.approx(-0.5, abs=0.01)
-    assert figures["vbt_err_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["ovs_mv"] == pytest.approx(9.0, abs=0.05)
+    assert figures["vbt_shift_mv"] == pytest.approx(-0.5, abs=0.05)
+    assert figures["vbt_err_mv"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_overshoot_ignores_the_hold_before_its_attack_ends():
+    time = np.arange(0, 500e-9, 0.2e-9)
+    bottom = attacking(time, 1.0, 0.88, 150e-9, 0.0, 0.0)
+    assert prbs.overshoot(time, bottom, 0.88, pattern.START, 420e-9, -1) == pytest.approx(0.0, abs=1e-4)
+    bottom = attacking(time, 1.0, 0.88, 150e-9, -0.003, 300e-9)
+    assert prbs.overshoot(time, bottom, 0.88, pattern.START, 420e-9, -1) == pytest.approx(3e-3, abs=1e-5)
+    assert prbs.overshoot(time, -bottom, -0.88, pattern.START, 420e-9, 1) == pytest.approx(3e-3, abs=1e-5)
 
 
 def test_prbs_post_fails_without_its_file(tmp_path, monkeypatch):

@@ -42,7 +42,7 @@ op
 let tail_vsd = v(vdd) - v(xbottom.tail)
 echo "tail_vsd_v = $&tail_vsd"
 
-foreach extra 0 50n 150n 500n 1.5u 5u 15u 50u
+foreach extra 0 50n 150n 500n 1.5u 5u 10u
   alter ipeak dc = $extra
   alter ibottom dc = $extra
 

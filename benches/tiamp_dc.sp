@@ -22,6 +22,7 @@ xbottom_load ib_bt ib_bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=
 
 .control
 set wr_vecnames
+set wr_singlescale
 op
 let thr = v(thr)
 let tail_a1 = @m.xcore.xtiamp.xm12.msky130_fd_pr__nfet_01v8[id]

@@ -1,4 +1,4 @@
-"""Start-up testbench: VDD ramp with a 40 mV PRBS7 after it, then a power-down pulse and its release."""
+"""Start-up testbench: VDD ramp with a 40 mV PRBS7 after it, then a reset, then a power-down pulse and its release."""
 
 import sys
 
@@ -7,16 +7,21 @@ from .prbs import WINDOW, bit_errors
 from .waveform import MeasureError, at, column, crossings, last_outside, mean, read, report, run_dir, setting
 
 RAMP = 10e-6
-BITS = 225
-CHECKED = 100
-PULSE_AT = RAMP + 800e-9
-RELEASE = RAMP + 1300e-9
+BITS = 325
+RESET_AT = RAMP + 800e-9
+RESET_END = RESET_AT + 25e-9
+PULSE_AT = RAMP + 1600e-9
+RELEASE = RAMP + 2100e-9
 SETTLED = 2e-3
 BIAS_NODES = ("ib_ti", "ib_cmp")
 
 
 def points():
     return pattern.pwl_points(pattern.prbs7(BITS), RAMP, "{vone}", "{vzero}")
+
+
+def bit_count(until):
+    return int(round((until - RAMP) / pattern.BIT))
 
 
 def first_rise(time, values, level, after):
@@ -56,7 +61,9 @@ def figures(waves, vdd):
     release_settled = settle_time(time, waves, RELEASE, time[-1] - 100e-9, time[-1])
     clear_end = first_fall(time, column(waves, "clr"), level, RELEASE)
 
-    errors, _ = bit_errors(time, column(waves, "out"), vdd, RAMP, pattern.prbs7(CHECKED), RAMP + WINDOW)
+    out = column(waves, "out")
+    ramp_errors, _ = bit_errors(time, out, vdd, RAMP, pattern.prbs7(bit_count(RESET_AT)), RAMP + WINDOW)
+    reset_errors, _ = bit_errors(time, out, vdd, RAMP, pattern.prbs7(bit_count(PULSE_AT)), RESET_END + WINDOW)
     ramp_start = max(ramp_ready, ramp_settled) - RAMP
     release_start = max(release_ready, release_settled) - RELEASE
     return {
@@ -65,7 +72,8 @@ def figures(waves, vdd):
         "release_start_ns": 1e9 * release_start,
         "ready_vdd": float(at(time, column(waves, "vdd"), ramp_ready)),
         "clear_ns": 1e9 * (clear_end - RELEASE),
-        "ramp_errors": errors,
+        "ramp_errors": ramp_errors,
+        "reset_errors": reset_errors,
     }
 
 

@@ -295,9 +295,13 @@ def test_startup_takes_the_worse_event():
     assert slow["start_ns"] == pytest.approx(70, abs=0.5)
 
 
-def test_startup_counts_bits_after_the_ramp():
-    figures = startup.figures(startup_run(6e-6, 40e-9, bad_bits=(10, 60, 70)), VDD)
+def test_startup_counts_bits_after_the_ramp_and_after_the_reset():
+    figures = startup.figures(startup_run(6e-6, 40e-9, bad_bits=(10, 60, 70, 110, 160, 190)), VDD)
     assert figures["ramp_errors"] == 2
+    assert figures["reset_errors"] == 2
+    clean = startup.figures(startup_run(6e-6, 40e-9, bad_bits=(99, 103, 152)), VDD)
+    assert clean["ramp_errors"] == 1
+    assert clean["reset_errors"] == 0
 
 
 # loop gain

@@ -68,3 +68,42 @@ Leakage of the ladder in power-down
    The bottom switch follows CLR alone, so that the ladder and both holds rest at VSS in power-down
    instead of floating. The top switch then holds off the whole supply, so it is L = 0.5 rather than 0.15,
    whose off current at ff (about 440 nA for 10 um) would have flowed through the ladder.
+
+Threshold core
+--------------
+
+Threshold 1.09 us late after power-down
+   The TIAMP bias lines carry about 1500 um² (bias_p) and 2900 um² (tail_g) of gate and rest at the
+   rails in power-down. Fed from 10 uA copies, the folds and tails turned on hundreds of nanoseconds
+   after release, and THR could not move until they did. A kick mirror, active only while CLR is high and
+   IB flows, now pulls bias_p down and tail_g up with about 60 times the bias current, and switched short
+   diodes catch each line near its operating point. The bias_p diode, the second-stage load and the
+   casc_n feed moved to L = 1, which takes about 400 um² off bias_p.
+
+Boost window of 16 ns
+   IB arrives only 16 to 18 ns before READY ends CLR, so a kick that loaded IB or passed through a chain
+   of mirrors finished after CLR. The IB diode and its copies are now L = 1 devices of 2.5 um, the kick
+   taps IB with one L = 0.5 device, and the bias_p diode runs at 40 uA to recover faster from the kick.
+
+Tail ratio with a short tail diode
+   A tail diode of L = 1 and a bias_p copy of L = 0.5 moved the tails 5 % up and the folds 7 % down at ss.
+   The cascode current halved to 5 uA, and the fold nodes collapsed after a small THR error. The tail feed
+   and diode keep the fold and tail lengths (L = 5 and L = 4) and now run at 20 uA, and the bias_p copy
+   keeps the length of the IB diode.
+
+Tail overshoot from the kick
+   A catch diode sized for 90 % landed the tails 10 mV above their operating point at tt, and the excess
+   tail current starved the folds until XM5 had discharged the line. The catch is now 540 um wide. The
+   landing still spreads from about 60 % at ss, where CLR ends the kick early, to about 130 % at ff.
+
+Output excursion at release
+   THR rested at 0 V and slewed at about 10 V/us through the Miller capacitor. OUT is now tied to IN
+   through 1 kohm while CLR is high, and stage1 is held low in power-down so that XM26 cannot draw
+   current from IN. At release stage1 must still recharge the Miller capacitor, and THR rises by 0.2 to
+   0.4 V for about 40 ns. The Miller capacitor is now 2 pF, which halves that charge, and the phase
+   margin fell from 76 to 57 degrees.
+
+Precharge of OUT to half VDD
+   A divider that pulled OUT to half VDD during the kick lost to the output stage, whose stage1 was still
+   near 0 V, and a replica that held stage1 could not charge the Miller capacitor within the window. Both
+   were dropped in favour of the path to IN.

@@ -3,7 +3,7 @@
 import sys
 
 from . import pattern
-from .prbs import WINDOW, acquisition, bit_errors
+from .prbs import WINDOW, acquisition, bit_errors, ripple
 from .waveform import MeasureError, column, mean, read, report, run_dir, setting
 
 FIRST_BITS = 75
@@ -34,6 +34,7 @@ def figures(waves, vdd):
     return {
         "bit_errors": errors,
         "acq_ns": 1e9 * acquisition(time, thr, final, SECOND_SWING, start, wrong_starts),
+        "thr_ripple_mv": 1e3 * ripple(time, thr, final, start + WINDOW),
     }
 
 

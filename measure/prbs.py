@@ -42,6 +42,11 @@ def acquisition(time, threshold, final, swing, start, wrong_starts):
     return max(settled, last_wrong) - start
 
 
+def ripple(time, threshold, final, after):
+    """Largest excursion of THR from its final value after the acquisition window."""
+    return float(np.max(np.abs(threshold[time >= after] - final)))
+
+
 def overshoot(time, held, final, start, stop, sign):
     """How far a hold went past its final value from the end of its attack (its first crossing of that
     value in the attack direction, sign +1 for the peak and -1 for the bottom) until stop."""
@@ -83,6 +88,7 @@ def figures(waves, vdd, swing, polarity):
         "thr_shift_mv": 1e3 * (mean_thr - COMMON_MODE),
         "trip_mv": 1e3 * trip,
         "acq_ns": 1e9 * acquisition(time, thr, mean_thr, swing, start, wrong_starts),
+        "thr_ripple_mv": 1e3 * ripple(time, thr, mean_thr, after),
         "idd_ma": 1e3 * supply,
         "vpk_err_mv": 1e3 * abs(mean_vpk - (COMMON_MODE + swing / 2)),
         "vbt_err_mv": 1e3 * abs(mean_vbt - (COMMON_MODE - swing / 2)),

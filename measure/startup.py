@@ -56,7 +56,7 @@ def figures(waves, vdd):
     level = vdd / 2
 
     ramp_ready = first_rise(time, ready, level, 0.0)
-    ramp_settled = settle_time(time, waves, 0.0, PULSE_AT - 100e-9, PULSE_AT)
+    ramp_settled = settle_time(time, waves, 0.0, RESET_AT - 100e-9, RESET_AT)
     release_ready = first_rise(time, ready, level, RELEASE)
     release_settled = settle_time(time, waves, RELEASE, time[-1] - 100e-9, time[-1])
     clear_end = first_fall(time, column(waves, "clr"), level, RELEASE)

@@ -125,6 +125,17 @@ def test_clean_prbs_gives_no_errors_and_known_figures():
     assert figures["acq_ns"] == pytest.approx(100 * math.log(10) / 5, rel=0.05)
 
 
+def test_threshold_ripple_after_acquisition():
+    waves = synthetic_prbs()
+    time = waves["time"]
+    waves["thr"] = waves["thr"] + 0.003 * np.where((time > 900e-9) & (time < 905e-9), 1.0, 0.0)
+    figures = prbs.figures(waves, VDD, 0.04, 1)
+    assert figures["thr_ripple_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["acq_ns"] == pytest.approx(905 - 20, abs=0.5)
+    waves["thr"] = waves["thr"] - 0.005 * np.where((time > 1000e-9) & (time < 1001e-9), 1.0, 0.0)
+    assert prbs.figures(waves, VDD, 0.04, 1)["thr_ripple_mv"] == pytest.approx(5.0, abs=0.05)
+
+
 def test_wrong_polarity_and_late_output_are_caught():
     waves = synthetic_prbs(polarity=1)
     assert prbs.figures(waves, VDD, 0.04, -1)["bit_errors"] > 50

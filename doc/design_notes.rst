@@ -107,3 +107,10 @@ Precharge of OUT to half VDD
    A divider that pulled OUT to half VDD during the kick lost to the output stage, whose stage1 was still
    near 0 V, and a replica that held stage1 could not charge the Miller capacitor within the window. Both
    were dropped in favour of the path to IN.
+
+TIAMP margin at ff after the Miller capacitor was halved
+   With 2 pF of Miller capacitance and the 2.2 kohm nulling resistor the TIAMP loop had 52.7 degrees at
+   ff and 48.4 degrees at ff with VDD at 1.62 V (tiamp_loop). The nulling resistor is now 3.5 kohm, which
+   moves the zero toward the crossover: 66.6, 72.5 and 62.0 degrees at tt, ss and ff, 57.1 degrees at ff
+   and 1.62 V. The input-referred noise rose from 0.26 to 0.28 mV rms at tt (0.33 mV rms at ff, over the
+   0.3 mV stretch goal). A 6.4 kohm resistor gave 78.7 degrees at ff but 0.37 mV rms there.

@@ -1,4 +1,4 @@
-startup: VDD ramps from 0 in 10 us with PD and RST low and a 40 mV PRBS7 follows; then a 25 ns RST, then PD is pulsed and released
+startup: VDD ramps from 0 in 10 us with PD and RST low and a 40 mV PRBS7 follows; then a 25 ns RST, then PD is pulsed and released with IN at rest
 .include cells/slicer.spice
 .include benches/stimuli/startup.inc
 
@@ -23,13 +23,16 @@ cload out 0 20f
 .control
 set wr_vecnames
 set wr_singlescale
-save in out vdd_dut xs.ready xs.clr xs.ib_ti xs.ib_cmp
+save in out vdd_dut xs.ready xs.clr xs.ib_ti xs.ib_cmp xs.vpk xs.vbt xs.thr
 tran 0.5n 12.6u
 let vdd = v(vdd_dut)
 let ready = v(xs.ready)
 let clr = v(xs.clr)
 let ib_ti = v(xs.ib_ti)
 let ib_cmp = v(xs.ib_cmp)
-wrdata startup.txt in out vdd ready clr ib_ti ib_cmp
+let vpk = v(xs.vpk)
+let vbt = v(xs.vbt)
+let thr = v(xs.thr)
+wrdata startup.txt in out vdd ready clr ib_ti ib_cmp vpk vbt thr
 .endc
 .end

@@ -15,33 +15,34 @@ xout dout VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2
 
 * clear ladder
 * 7:2:7 units put the taps at 7/16 and 9/16 of VDD (0.79 and 1.01 V at 1.8 V), low enough in impedance
-* to clear a hold within a 25 ns RST; the bottom switch follows CLR alone, so that in power-down the
+* to clear a hold from either rail within a 25 ns RST; the bottom switch follows CLR alone, so that in power-down the
 * ladder and both holds rest at VSS
-XMLP ladder_top ladder_b VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=6 ad=10.44 as=12.18 pd=82.9 ps=98.58 $ 100 ohm, long against leakage in power-down
-XR1 ladder_top ladder_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9 $ unit, about 280 ohm
-XR2 ladder_1 ladder_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR3 ladder_2 ladder_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR4 ladder_3 ladder_4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR5 ladder_4 ladder_5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR6 ladder_5 ladder_6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR7 ladder_6 clear_high VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR8 clear_high ladder_8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR9 ladder_8 clear_low VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR10 clear_low ladder_10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR11 ladder_10 ladder_11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR12 ladder_11 ladder_12 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR13 ladder_12 ladder_13 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR14 ladder_13 ladder_14 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR15 ladder_14 ladder_15 VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XR16 ladder_15 ladder_bottom VSS sky130_fd_pr__res_high_po w=5.73 l=3.9
-XMLN ladder_bottom clr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 ohm, matches the top switch
+XMLP ladder_top ladder_b VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=12 ad=20.88 as=22.62 pd=163.48 ps=179.16 $ 50 ohm, long against leakage in power-down
+XR1 ladder_top ladder_1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6 $ unit, about 150 ohm
+XR2 ladder_1 ladder_2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR3 ladder_2 ladder_3 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR4 ladder_3 ladder_4 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR5 ladder_4 ladder_5 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR6 ladder_5 ladder_6 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR7 ladder_6 clear_high VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR8 clear_high ladder_8 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR9 ladder_8 clear_low VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR10 clear_low ladder_10 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR11 ladder_10 ladder_11 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR12 ladder_11 ladder_12 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR13 ladder_12 ladder_13 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR14 ladder_13 ladder_14 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR15 ladder_14 ladder_15 VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XR16 ladder_15 ladder_bottom VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
+XMLN ladder_bottom clr VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 50 ohm, matches the top switch
 
 * clear switches
-* lvt so that they conduct at mid-rail at ss, small so that the charge they inject at release stays near 1 mV
-XMPKN vpk clr clear_low VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ns with the ladder on 2 pF
-XMPKP vpk clr_b clear_low VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower level needs the pfet at ss
-XMBTN vbt clr clear_high VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the peak side
-XMBTP vbt clr_b clear_high VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the peak side
+* lvt so that they conduct at mid-rail at ss; each hold's switch is mostly the device whose charge at
+* release pushes the hold further from the signal (the nfet for VPK, the pfet for VBT)
+XMPKN vpk clr clear_low VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ clears the hold from a rail in 25 ns at ss
+XMPKP vpk clr_b clear_low VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, for the upper levels at ff
+XMBTN vbt clr clear_high VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, for the lower levels at ss
+XMBTP vbt clr_b clear_high VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ clears the hold from a rail in 25 ns at ss
 
 * wire loads, est.
 cw_in IN VSS 40f $ to both detectors and the comparator

@@ -114,3 +114,16 @@ TIAMP margin at ff after the Miller capacitor was halved
    moves the zero toward the crossover: 66.6, 72.5 and 62.0 degrees at tt, ss and ff, 57.1 degrees at ff
    and 1.62 V. The input-referred noise rose from 0.26 to 0.28 mV rms at tt (0.33 mV rms at ff, over the
    0.3 mV stretch goal). A 6.4 kohm resistor gave 78.7 degrees at ff but 0.37 mV rms there.
+
+Clear switches too weak for VBT at ss
+   With lvt transmission gates of 2/0.15 and 4/0.35 the clear reached only 0.82 to 0.85 V on VBT at ss
+   (target 0.906 V), because both devices have little drive at 0.9 V with 1.62 V of gate swing. VBT then
+   started below the bottom of a 40 mV swing and rose only on the bleed: 65 bit errors at ss. Each hold's
+   switch is now mostly the device whose injected charge at release pushes the hold away from the signal
+   (a 16/0.15 nfet for VPK, a 32/0.35 pfet for VBT).
+
+Clear from a rail within 25 ns
+   After a supply ramp without RST the bottom hold sits near 0.4 V at ss, and a 25 ns RST then left it at
+   0.79 V (23 bit errors), because the clear path (ladder, switch and the detector's 2 kohm in series with
+   its 2 pF) had a time constant near 10 ns. The ladder units are now about 150 ohm (2.4 kohm in all,
+   0.75 mA while the ladder is on) with switches of 240/0.5 and 16/0.15, and the same RST clears the hold.

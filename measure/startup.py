@@ -7,7 +7,7 @@ from .prbs import WINDOW, bit_errors
 from .waveform import MeasureError, at, column, crossings, last_outside, mean, read, report, run_dir, setting
 
 RAMP = 10e-6
-BITS = 325
+BITS = 200
 RESET_AT = RAMP + 800e-9
 RESET_END = RESET_AT + 25e-9
 PULSE_AT = RAMP + 1600e-9
@@ -17,6 +17,8 @@ BIAS_NODES = ("ib_ti", "ib_cmp")
 
 
 def points():
+    """PRBS7 from the end of the ramp until the power-down pulse; IN then rests, so that the bias
+    nodes settle after the release without the comparator's switching on them."""
     return pattern.pwl_points(pattern.prbs7(BITS), RAMP, "{vone}", "{vzero}")
 
 

@@ -30,7 +30,7 @@ signoff: stimuli
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config | tee build/signoff.log; \
-		tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+		tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 
 check: test signoff

@@ -114,3 +114,63 @@ First review
      - minor
      - about 140 CPU-minutes planned, faults aimed at short benches
      - CI time recorded in the README
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with no simulation, gave five more cases. Each was
+then simulated where the design allowed, and the result is in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A short PD pulse with RST low ends the clear as soon as READY rises, and READY had no minimum
+       delay, so a hold left high by a 300 mV burst could survive into a 40 mV burst.
+     - serious
+     - READY comes from a capacitor charged by a copy of the bias current and discharged while PD is
+       high, so CLR stays high 36 to 50 ns after PD falls at every corner
+     - rows clear_time (startup) and burst_slice, burst_acquisition at sequence 2 (10 ns PD pulse)
+   * - 18
+     - The detector loop was to be checked at the bleed and attack points only, while its two poles meet
+       near 1.5 uA of follower current, where the margin can fall to about 20 degrees.
+     - serious
+     - det_loop sweeps the follower current (bleed plus 0 to 10 uA) and reports the lowest margin; each
+       hold has 2 kohm in series with its 2 pF for a zero
+     - rows peak_pm and bottom_pm (lowest margin 59.5 and 51.9 degrees, ss)
+   * - 19
+     - Noise and comparator delay were to be signed off on the schematic, and no configuration of kind
+       analog would check the drawn core, although the specification asks for extracted figures.
+     - serious
+     - a configuration of kind analog for the drawn core, with DRC, LVS and the noise, delay and
+       tiamp_loop benches on the extracted netlist
+     - none yet: the core is not drawn (pending item core_layout)
+   * - 20
+     - On a 10 us supply ramp READY ends the clear at partial VDD, the ladder's levels scale with it, VBT
+       is left below the bottom and every bit reads 1 for microseconds; start_ns passed because READY
+       rose before the ramp ended.
+     - serious
+     - start_ns now waits for the bias nodes to settle; the datasheet asks for RST once VDD is in range;
+       a supply monitor that holds READY low until 1.45 V was not found
+     - rows ramp_slice (24 errors at every corner, pending), reset_slice (met) and startup
+   * - 21
+     - Fast devices at 85 C with a 1.62 V supply were never simulated, although the specification names
+       that crossing.
+     - moderate
+     - the crossing was run on the TIAMP loop, noise, delay and tiamp_dc; the loop had 48.4 degrees
+       there, and a 3.5 kohm nulling resistor gives 57.1
+     - row tiamp_pm_fast_low_supply; the other blocks' benches at the crossing are pending (crossings)
+
+Changes since the review
+------------------------
+
+The TIAMP now takes CLR, CLR_B and IN. While CLR is high it kicks its two large bias lines to their
+operating points and ties THR to IN through 1 kohm, because from 10 uA copies the lines took about 1 us
+to charge after power-down. The ladder's taps are 7/16 and 9/16 of VDD rather than 0.8 and 1.0 V, and the
+holds rest at VSS in power-down. These changes to the plan have not been reviewed.

@@ -25,7 +25,7 @@ xbottom_load ib_bt ib_bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=
 .control
 set wr_vecnames
 set wr_singlescale
-dc vin 0.86 0.94 0.05m
+dc vin 0.86 0.94 0.1m
 let in = v(in)
 let out = v(out)
 wrdata delay_dc.txt in out

@@ -23,7 +23,7 @@ xbottom_load ib_bt ib_bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=
 .control
 set wr_vecnames
 set wr_singlescale
-dc vin 0.87 0.93 0.05m
+dc vin 0.87 0.93 0.2m
 let half = 0.5 * v(vdd)[0]
 meas dc trip find v(in) when v(dout)=$&half rise=1
 alter vin dc = $&trip

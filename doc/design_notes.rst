@@ -127,3 +127,12 @@ Clear from a rail within 25 ns
    0.79 V (23 bit errors), because the clear path (ladder, switch and the detector's 2 kohm in series with
    its 2 pF) had a time constant near 10 ns. The ladder units are now about 150 ohm (2.4 kohm in all,
    0.75 mA while the ladder is on) with switches of 240/0.5 and 16/0.15, and the same RST clears the hold.
+
+Comparator kickback on THR
+   At every input edge the comparator's input device on INN pushed 1.2 to 1.3 mV onto THR, through its
+   gate-drain capacitance and, as the shared tail moved, its gate-source capacitance. Two 32 fF MIM
+   capacitors now return that charge from the opposite preamplifier output (INN to pre_n, INP to pre_p).
+   The cancellation is exact at tt and leaves under 0.4 mV a edge at ss and ff, where the MIM value and the
+   device capacitances move apart; the delay rose by 0.03 to 0.07 ns. The rest of the THR ripple at 40 mV
+   swing (2.3 to 2.8 mV peak) is the holds' own: during long runs the held level of one detector droops
+   on its bleed while the other refreshes, which moves (VPK + VBT)/2 by about 2.4 mV.

@@ -40,6 +40,13 @@ def margin(frequency, gain):
 
 
 def from_files(voltage_file, current_file):
+    try:
+        return margin_of(voltage_file, current_file)
+    except MeasureError as error:
+        raise MeasureError(f"{voltage_file.name if hasattr(voltage_file, 'name') else voltage_file}: {error}") from None
+
+
+def margin_of(voltage_file, current_file):
     voltage = read(voltage_file)
     current = read(current_file)
     frequency = np.real(column(voltage, "frequency"))

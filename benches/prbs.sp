@@ -23,16 +23,19 @@ xs vdd_dut 0 in pd rst out slicer
 xload out 0 0 vdd_aux vdd_aux load sky130_fd_sc_hd__inv_2
 cload out 0 20f
 
-* trip point of a second core, at this swing's hold levels
-vtrip_peak trip_vpk 0 {0.9 + sw/2}
-vtrip_bottom trip_vbt 0 {0.9 - sw/2}
+* trip point of a second core, its holds tracking dc inputs at this swing's peak and bottom
+vtrip_peak trip_peak_source 0 {0.9 + sw/2}
+vtrip_bottom trip_bottom_source 0 {0.9 - sw/2}
+rtrip_peak trip_peak_source trip_peak_in 100
+rtrip_bottom trip_bottom_source trip_bottom_in 100
 vtrip trip_source 0 pwl(0 0.885 100n 0.885 700n 0.915 1300n 0.885)
 rtrip trip_source trip_in 100
 xtrip_bias vdd_aux 0 0 vdd_aux trip_ready trip_ib_pk trip_ib_bt trip_ib_ti trip_ib_cmp bias
+xtrip_peak vdd_aux 0 0 vdd_aux 0 vdd_aux trip_ib_pk trip_peak_in trip_vpk trip_vpk peak_det
+xtrip_bottom vdd_aux 0 0 vdd_aux 0 vdd_aux trip_ib_bt trip_bottom_in trip_vbt trip_vbt bottom_det
 xtrip_core vdd_aux 0 trip_ib_ti trip_ib_cmp 0 vdd_aux trip_in trip_vpk trip_vbt trip_thr trip_thr trip_dout core
 xtrip_buf trip_dout 0 0 vdd_aux vdd_aux trip_out sky130_fd_sc_hd__buf_2
-xtrip_peak_load trip_ib_pk trip_ib_pk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrip_bottom_load trip_ib_bt trip_ib_bt vdd_aux vdd_aux sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrip_load trip_out 0 0 vdd_aux vdd_aux trip_load sky130_fd_sc_hd__inv_2
 
 .control
 set wr_vecnames

@@ -4,10 +4,6 @@ import sys
 
 from .waveform import MeasureError, column, read, report, run_dir
 
-PEAK = 1.05
-BOTTOM = 0.75
-
-
 def imbalance(tail_a1, tail_a2, tail_b1, tail_b2):
     """Worst of the two sides of each pair and of pair A against pair B, in percent."""
     currents = (tail_a1, tail_a2, tail_b1, tail_b2)
@@ -18,13 +14,13 @@ def imbalance(tail_a1, tail_a2, tail_b1, tail_b2):
 
 
 def figures(waves):
-    values = {name: float(column(waves, name)[0]) for name in ("thr", "tail_a1", "tail_a2", "tail_b1", "tail_b2")}
+    values = {name: float(column(waves, name)[0]) for name in ("thr", "peak", "bottom", "tail_a1", "tail_a2", "tail_b1", "tail_b2")}
     a1, a2, b1, b2 = (values[name] for name in ("tail_a1", "tail_a2", "tail_b1", "tail_b2"))
     return {
         "tail_ratio_pct": imbalance(a1, a2, b1, b2),
         "tail_sides_pct": 100 * max(abs(a1 / a2 - 1), abs(b1 / b2 - 1)),
         "tail_pairs_pct": 100 * abs((a1 + a2) / (b1 + b2) - 1),
-        "thr_err_mv": 1e3 * (values["thr"] - (PEAK + BOTTOM) / 2),
+        "thr_err_mv": 1e3 * (values["thr"] - (values["peak"] + values["bottom"]) / 2),
     }
 
 

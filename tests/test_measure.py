@@ -470,7 +470,10 @@ def test_tail_imbalance_takes_the_worst_ratio_in_both_orders():
 
 def test_tiamp_figures_sign_of_the_threshold_error(tmp_path):
     from measure import tiamp
-    write(tmp_path / "tiamp_dc.txt", ["thr", "tail_a1", "tail_a2", "tail_b1", "tail_b2"], [[0.9007, 2e-5, 2e-5, 2e-5, 2e-5]])
+    names = ["thr", "peak", "bottom", "tail_a1", "tail_a2", "tail_b1", "tail_b2"]
+    write(tmp_path / "tiamp_dc.txt", names, [[0.9027, 1.045, 0.756, 2e-5, 2e-5, 2e-5, 2e-5]])
     figures = tiamp.figures(waveform.read(tmp_path / "tiamp_dc.txt"))
-    assert figures["thr_err_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["thr_err_mv"] == pytest.approx(2.2, abs=1e-6)
+    write(tmp_path / "tiamp_dc.txt", names, [[0.8980, 1.045, 0.756, 2e-5, 2e-5, 2e-5, 2e-5]])
+    assert tiamp.figures(waveform.read(tmp_path / "tiamp_dc.txt"))["thr_err_mv"] == pytest.approx(-2.5, abs=1e-6)
     assert figures["tail_ratio_pct"] == pytest.approx(0.0)

@@ -18,8 +18,9 @@ benches/stimuli/prbs.inc: benches/make_stimuli.py measure/pattern.py measure/off
 sim: stimuli
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# signoff sim exits non-zero when a row is missed; the plot still needs the runs, and fails without them
 plot: stimuli
-	signoff sim $(CONFIG) prbs --corner tt
+	signoff sim $(CONFIG) prbs --corner tt || true
 	$(PYTHON) -m measure.plot $(SIM_RUNS)/tt_polarity_1_swing_0.04/prbs.txt $(SIM_RUNS)/tt_polarity_1_swing_0.3/prbs.txt doc/prbs_tt.png
 
 test:

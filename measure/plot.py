@@ -27,7 +27,7 @@ def plot(runs, target):
         logic.set_ylabel("OUT (V)")
         logic.set_xlabel("time (ns)")
     figure.tight_layout()
-    figure.savefig(target, dpi=110)
+    figure.savefig(target, dpi=80)
 
 
 if __name__ == "__main__":

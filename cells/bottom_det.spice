@@ -3,7 +3,7 @@
 * bias
 xb1 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA diode, set by the bias cell
 xb2 IB PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
-xt tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four diode copies, 8 uA
+xt tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ six diode copies, 12 uA
 xbl HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 nA bleed
 xn1 nbias IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode copy, 2 uA
 xn2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA/um
@@ -20,10 +20,10 @@ xi3 input CLR_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=
 * ota
 * the pair's wells are on VDD, not on the tail: the body effect lifts the tail by about
 * 0.2 V at ff, which keeps x2 saturated below the follower gate, and by only 0.03 V at ss
-x1 mirror input tail VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.6 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 0.08 uA/um, tail headroom at ss
-x2 gate FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.6 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ matches x1, its kick at release stays above VBT
-x3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ balance level between the ss and ff gate levels
-x4 gate mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches x3
+x1 mirror input tail VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 0.06 uA/um for tail headroom at ss, L for gain at ff
+x2 gate FB tail VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.8 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ matches x1, its kick at release stays above VBT
+x3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=1 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ balance level between the ss and ff gate levels
+x4 gate mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=1 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ matches x3
 x5 mirror PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
 
 * follower and attack limit
@@ -32,29 +32,33 @@ xf drain gate HOLD IN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9
 xca VDD near gate VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bounds the gate swing below HOLD
 
 * rest clamp
-* five natives in weak inversion fall below HOLD by about what the lvt follower needs at
-* the bleed, so the clamp follows the pfet over corners without current from HOLD
+* six natives in weak inversion fall below HOLD by about what the lvt follower needs at the
+* bleed, so the clamp follows the pfet over corners without current from HOLD. The sixth stage
+* makes the rest shallower at ss and deeper at ff, which matches the bottom's shift to the peak's.
 xp1 chain PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ chain supply, off in power-down
 xc1 chain HOLD near VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 nA/um
 xc2 chain near middle VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 nA/um
 xc3 chain middle lower VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 nA/um
 xc4 chain lower deep VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 nA/um
-xc5 chain deep far VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 nA/um
+xc5 chain deep fifth VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 nA/um
+xc7 chain fifth far VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 nA/um
 xk1 near qbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit finger, 0.2 uA
 xk2 middle qbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit finger, 0.2 uA
 xk3 lower qbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit finger, 0.2 uA
 xk4 deep qbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit finger, 0.2 uA
-xk5 far qbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit finger, 0.2 uA
-xc6 VDD far copy VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ absorbs the ota current at rest
-xk6 copy nbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA, above the tail
-xcr gate gate copy VSS sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ rests gate 0.15 to 0.2 V past turn-off
+xk5 fifth qbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit finger, 0.2 uA
+xk7 far qbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit finger, 0.2 uA
+xc6 VDD far copy VSS sky130_fd_pr__nfet_03v3_nvt w=3.5 l=0.9 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ absorbs the ota current at rest, width sets the rest depth
+xk6 copy nbias VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 16 uA, above the tail
+xcr gate gate copy VSS sky130_fd_pr__nfet_03v3_nvt w=0.5 l=0.9 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ rests gate 0.06 V (ss) to 0.18 V (ff) past turn-off
 
 * start the chain from below, where the natives pull up fast
 xp2 near PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xp3 middle PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xp4 lower PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xp5 deep PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xp6 far PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp6 fifth PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp7 far PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * hold
 xr HOLD cap VSS sky130_fd_pr__res_high_po w=0.69 l=3 $ 2 kohm zero for phase margin, 4 ns with the hold

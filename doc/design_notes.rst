@@ -52,6 +52,45 @@ IB_BT compliance
    less margin). It is now L = 4, and its width (2.4 um) was set from simulation because the ratio to
    the L = 1 core diode is off by 1.33.
 
+Detectors
+---------
+
+Slow peak attack
+   A native follower of W = 0.42 turns on near +0.2 V because of its narrow-width threshold shift, and gave
+   only 2.4 uA, so attacks took about 400 ns. The follower is now W = 3.
+
+Bottom rest clamp of a native diode
+   A native diode used as the bottom rest clamp conducted about 7 uA at Vgs = 0 when reversed and held the
+   bottom hold 85 mV high. It was replaced by a chain of natives below a copy of HOLD.
+
+Spikes on the bottom hold at 300 mV swing
+   Gate steps coupled through the pair's gate-drain capacitance and the 2 kohm series resistor put
+   +-23 mV spikes on the hold. A 0.4 pF MIM capacitor now sits directly on HOLD, ahead of the resistor.
+
+Rest clamps that did not track the follower over corners
+   In the first cut both rest clamps moved the wrong way against the followers' thresholds: at ff the
+   bottom follower stayed on at rest and pulled 208 nA off its hold (26 to 47 mV low), and the peak rested
+   only 62 mV below turn-on. The peak clamp is now referred to a pfet shift above HOLD less a drop across
+   140 kohm, which matches the sum of the two native gate drives over corners within about 20 mV,
+   and the bottom clamp to a chain of six native drops below HOLD. Both followers rest 0.13 to 0.20 V past
+   turn-off at every corner.
+
+Bottom pair in triode at ff
+   With the pair's wells on the tail, the bottom follower's tracking gate sat only 70 mV below the tail at
+   ff, and the pair device on FB left saturation. The pair's wells are on VDD, whose body effect lifts the
+   tail by about 0.2 V at ff and by 0.03 V at ss.
+
+Static shifts that did not cancel in THR
+   A five-transistor OTA balances at a level set by its rail (VDD less a pfet Vsg for the peak, an nfet
+   Vgs for the bottom) while the follower needs a level set by HOLD and its threshold, so each hold sits
+   off its peak or bottom by that gap over the loop gain. With the bottom loop at about a third of the
+   peak's gain, the shifts were -7 and +13 mV at ss and +6 and -12 mV at ff, and thr_err at 40 mV was
+   3.1 mV. The bottom pair is now 96/0.8 with a 12 uA tail, and a sixth native in its rest chain makes its
+   rest shallower at ss and deeper at ff, so that its shifts mirror the peak's: thr_err at 40 mV is 0.03
+   to 0.62 mV at every corner. The individual shifts remain (-6.9 and +6.0 mV at ss, +8.7 and -9.0 mV at
+   ff), and the stronger bottom loop drives a larger follower pulse at each falling edge of IN at ff,
+   which through the 2 kohm series resistor raises the end-of-attack overshoot at 300 mV to 22 to 25 mV.
+
 Clear ladder
 ------------
 

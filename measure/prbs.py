@@ -11,6 +11,7 @@ COMMON_MODE = 0.9
 WINDOW = 400e-9
 SAMPLE = 6e-9
 BITS = 182
+TRIP_FROM = 250e-9
 
 
 def sliced(time, out, vdd, start, bits):
@@ -26,9 +27,10 @@ def bit_errors(time, out, vdd, start, bits, after):
 
 
 def trip_offset(time, stimulus, threshold, output, vdd):
-    """Comparator trip point less its threshold, averaged over one rising and one falling crossing."""
-    rises = crossings(time, output, vdd / 2, "rise")
-    falls = crossings(time, output, vdd / 2, "fall")
+    """Comparator trip point less its threshold, averaged over one rising and one falling crossing after
+    the trip core's own start-up (TRIP_FROM)."""
+    rises = [moment for moment in crossings(time, output, vdd / 2, "rise") if moment >= TRIP_FROM]
+    falls = [moment for moment in crossings(time, output, vdd / 2, "fall") if moment >= TRIP_FROM]
     if len(rises) != 1 or len(falls) != 1:
         raise MeasureError(f"the trip comparator switched {len(rises)} times up and {len(falls)} times down, not once each")
     moments = np.array([rises[0], falls[0]])

@@ -166,9 +166,11 @@ def test_threshold_error_adds_the_trip_offset_with_its_sign():
 def test_trip_comparator_must_switch_once_each_way():
     time = np.linspace(0, 1e-6, 1001)
     stimulus = np.interp(time, [0, 0.5e-6, 1e-6], [0.88, 0.92, 0.88])
-    chatter = np.where((stimulus > 0.9) | ((time > 0.2e-6) & (time < 0.21e-6)), VDD, 0.0)
+    chatter = np.where((stimulus > 0.9) | ((time > 0.95e-6) & (time < 0.96e-6)), VDD, 0.0)
     with pytest.raises(MeasureError):
         prbs.trip_offset(time, stimulus, 0.9 + 0 * time, chatter, VDD)
+    start_up = np.where((stimulus > 0.902) | (time < 0.1e-6), VDD, 0.0)
+    assert prbs.trip_offset(time, stimulus, 0.9 + 0 * time, start_up, VDD) == pytest.approx(0.002, abs=1e-4)
     never = np.zeros_like(time)
     with pytest.raises(MeasureError):
         prbs.trip_offset(time, stimulus, 0.9 + 0 * time, never, VDD)

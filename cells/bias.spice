@@ -34,11 +34,15 @@ XM16 pout PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 XM17 ngate PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears ngate in a few ns
 
 * ready delay
-* ramp_b falls once ramp is about one pfet threshold below VDD. That trip is low
-* where the charging current is low (ss) and high where it is high (ff), which holds
-* READY at 35 to 47 ns after PD. Without bias current xm21 cannot pull ramp_b down.
-XM18 ramp pgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, 2 uA
-XC1 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15 $ 76 fF, trip 30 ns or more after the bias
+* ramp is charged from pout, so that the delay counts from the output currents and
+* not from the core: at ff with VDD at 1.62 V the outputs lag the core by 20 ns, and
+* a ramp charged from pgate let READY rise before IB_TI was up, which left the TIAMP's
+* start-up kick no time. ramp_b falls once ramp is about one pfet threshold below VDD.
+* That trip is low where the charging current is low (ss) and high where it is high
+* (ff), which holds READY at 54 to 73 ns after PD, 25 ns or more after the outputs.
+* Without bias current xm21 cannot pull ramp_b down.
+XM18 ramp pout VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the output mirror, 2 uA
+XC1 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 58 fF, trip 25 ns or more after the outputs
 XM19 ramp PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low leakage
 XM20 ramp_b ramp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips a threshold below VDD, holds ramp_b at low supply
 XM21 ramp_b ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ some 0.4 uA, none without bias

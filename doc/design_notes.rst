@@ -36,6 +36,16 @@ READY delay spread
    (26.6 ns at ff, 122 ns at ss). The comparator now trips about one pfet threshold below VDD, which is
    low where the charging current is low, and READY lands at 35 to 47 ns after PD falls.
 
+READY ahead of the output currents at ff with VDD at 1.62 V
+   The READY capacitor was charged from the core's pfet gate, while the outputs follow through the
+   slower output mirror. At ff, 85 C and 1.62 V the outputs lagged the core by about 20 ns and READY
+   rose 2 ns after IB_TI began to rise, so the TIAMP's start-up kick (which runs while CLR is high and IB
+   flows) never ran. Its tail line then charged from 20 uA for 600 ns, THR went to 1.33 V and down to
+   0.6 V, and 1 to 3 bits after 400 ns were wrong (row slice_fast_low_supply). The capacitor is now
+   charged from the output mirror and is 58 fF, so READY rises 54 to 73 ns after PD, 25 ns or more
+   after the outputs, and the kick lands the tail line by 65 ns at every corner (prbs at tt, ss, ff and
+   ff at 1.62 V, run in a copy of the netlist).
+
 READY glitch at low supply
    On a supply ramp READY reached 0.47 V at a supply of 0.68 V, because every device was below threshold
    and a leaky L = 0.15 driver pulled it up. The READY inverter is now skewed low and the comparator

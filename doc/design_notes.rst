@@ -101,6 +101,16 @@ Static shifts that did not cancel in THR
    ff), and the stronger bottom loop drives a larger follower pulse at each falling edge of IN at ff,
    which through the 2 kohm series resistor raises the end-of-attack overshoot at 300 mV to 22 to 25 mV.
 
+Bottom loop margin at ff with VDD at 1.62 V (open)
+   With fast devices at 85 C and 1.62 V the bottom detector's loop has 43.8 degrees at the largest
+   follower current of the sweep (47.1 degrees at ff and 1.98 V). The margin falls as the follower
+   current rises and the hold pole moves up; more capacitance on the OTA output or less OTA current
+   makes it worse, so the OTA output is the second pole there. In copies of the det_loop and prbs netlists: 3 kohm in
+   series with the hold and 0.2 pF ahead of it gave 50.1 degrees, but the end-of-attack overshoot rose
+   from 24.3 to 30.9 mV at ff (300 mV swing) and from 1.5 to 5.0 mV at ss (40 mV); 3 kohm alone gave
+   46.4 degrees with the same rise at ss; 40 fF on the OTA output or a tail of 8 uA lowered the margin
+   to 40.5 and 41.5 degrees. None was taken; the row is pending.
+
 Clear ladder
 ------------
 

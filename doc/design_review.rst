@@ -134,16 +134,19 @@ then simulated where the design allowed, and the result is in the last column.
      - A short PD pulse with RST low ends the clear as soon as READY rises, and READY had no minimum
        delay, so a hold left high by a 300 mV burst could survive into a 40 mV burst.
      - serious
-     - READY comes from a capacitor charged by a copy of the bias current and discharged while PD is
-       high, so CLR stays high 36 to 50 ns after PD falls at every corner
-     - rows clear_time (startup) and burst_slice, burst_acquisition at sequence 2 (10 ns PD pulse)
+     - READY comes from a capacitor charged by a copy of the output current and discharged while PD is
+       high, so CLR stays high 55 to 75 ns after PD falls at every corner
+     - rows clear_time (startup, 55.3 ns at worst, ff) and burst_slice, burst_acquisition at sequence 2
+       (10 ns PD pulse; met)
    * - 18
      - The detector loop was to be checked at the bleed and attack points only, while its two poles meet
        near 1.5 uA of follower current, where the margin can fall to about 20 degrees.
      - serious
      - det_loop sweeps the follower current (bleed plus 0 to 10 uA) and reports the lowest margin; each
        hold has 2 kohm in series with its 2 pF for a zero
-     - rows peak_pm and bottom_pm (lowest margin 59.5 and 51.9 degrees, ss)
+     - rows peak_pm and bottom_pm (lowest margins 60.7 degrees at ss and 47.1 degrees at ff); at ff,
+       85 C and 1.62 V rows peak_pm_fast_low_supply (89.3) and bottom_pm_fast_low_supply (43.8,
+       pending)
    * - 19
      - Noise and comparator delay were to be signed off on the schematic, and no configuration of kind
        analog would check the drawn core, although the specification asks for extracted figures.
@@ -163,9 +166,14 @@ then simulated where the design allowed, and the result is in the last column.
      - Fast devices at 85 C with a 1.62 V supply were never simulated, although the specification names
        that crossing.
      - moderate
-     - the crossing was run on the TIAMP loop, noise, delay and tiamp_dc; the loop had 48.4 degrees
-       there, and a 3.5 kohm nulling resistor gives 57.1
-     - row tiamp_pm_fast_low_supply; the other blocks' benches at the crossing are pending (crossings)
+     - the crossing is run as rows on tiamp_loop, prbs, det_loop and startup. The TIAMP loop had 48.4
+       degrees there, and a 3.5 kohm nulling resistor gives 57.3. prbs gave 1 to 3 bit errors because
+       READY rose before IB_TI and the TIAMP's start-up kick never ran; READY now counts from the
+       output currents. The bottom detector's loop has 43.8 degrees, under 45, and three attempts
+       traded it against end-of-attack overshoot.
+     - rows tiamp_pm_fast_low_supply, slice_fast_low_supply, peak_pm_fast_low_supply and
+       startup_fast_low_supply (met), bottom_pm_fast_low_supply (pending); slow and cold, and passives
+       against transistors, are not run yet (pending item crossings)
 
 Changes since the review
 ------------------------
@@ -173,4 +181,6 @@ Changes since the review
 The TIAMP now takes CLR, CLR_B and IN. While CLR is high it kicks its two large bias lines to their
 operating points and ties THR to IN through 1 kohm, because from 10 uA copies the lines took about 1 us
 to charge after power-down. The ladder's taps are 7/16 and 9/16 of VDD rather than 0.8 and 1.0 V, and the
-holds rest at VSS in power-down. These changes to the plan have not been reviewed.
+holds rest at VSS in power-down. READY's delay capacitor is charged from the bias cell's output mirror
+rather than from its core, so that READY follows the currents that the blocks receive. These changes to
+the plan have not been reviewed.

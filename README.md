@@ -100,8 +100,8 @@ make check     # the pytest tests, then signoff run on each configuration in sig
 `make check` is the test command that CI runs (.ci/run installs the Python packages into build/venv
 first). It accepts SIGNOFF PASS or SIGNOFF OPEN and prints signoff/pending, the list of what is not met or
 not built yet. `make sim BENCH=noise CORNER=ss` runs one testbench at one corner while designing.
-A whole `make check` takes about 9 minutes on 8 cores (8 min 55 s in the CI run of 2026-12-24 on a clean
-clone), under the 30 minutes that CI aims at.
+A whole `make check` takes about 9 minutes on 8 cores (8 min 31 s in the .ci/run of 2026-12-24 on a clean
+clone of commit 8e2cbfc), under the 30 minutes that CI aims at.
 
 | Folder | Contents |
 |---|---|

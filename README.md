@@ -25,8 +25,9 @@ and estimated wire loads, simulated in ngspice. None is from an extracted layout
 yet) or from the model (not built yet). All come from one run, `signoff run signoff/slicer.toml` of
 2026-12-24 on the cells of commit 2a75a06, copied from the table that run wrote
 (build/signoff/slicer/spec/table.md). The locked rows come first; rows marked (project) are the
-project's own, from the design reviews. Where is the case that gave the worst figure. The run ended
-SIGNOFF OPEN: every row that failed is in signoff/pending with its reason and its attempts.
+project's own, from the design reviews. Where is the case that gave the worst figure. The .ci/run on a
+clean clone of commit 8e2cbfc gave the same figures and ended SIGNOFF OPEN: every row that failed is in
+signoff/pending with its reason and its attempts.
 
 | Row | What | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|---|

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was designed, with its cause and the fix now in the
-cell. Figures are from the schematic, simulated with ``signoff sim`` at the corner named.
+cell. Figures are from the schematic: from ``signoff sim`` at the corner named or, where an entry says
+so, from ngspice on copies of a signoff run's netlists with one cell changed. They describe the cut of
+the day and are not the figures of the run that the README's results table names.
 
 Bias cell
 ---------

@@ -2,12 +2,7 @@ det_loop: each detector's loop broken at FB while it tracks a dc input, follower
 .include cells/slicer.spice
 
 vdd vdd 0 {vdd}
-
-* static controls from kit drivers: PD and CLR low
-xpd vdd 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-xpdb pd 0 0 vdd vdd pd_b sky130_fd_sc_hd__inv_2
-xclr vdd 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
-xclrb clr 0 0 vdd vdd clr_b sky130_fd_sc_hd__inv_2
+.include benches/controls.inc
 
 * the peak and the bottom of a 40 mV swing
 vpeak peak_source 0 dc 0.92
@@ -17,10 +12,9 @@ rpeak peak_source peak_in 100
 rbottom bottom_source bottom_in 100
 rin in_source in 100
 
-xbias vdd 0 pd pd_b ready ib_pk ib_bt ib_ti ib_cmp bias
 xpeak vdd 0 pd pd_b clr clr_b ib_pk peak_in peak_fb vpk peak_det
 xbottom vdd 0 pd pd_b clr clr_b ib_bt bottom_in bottom_fb vbt bottom_det
-xcore vdd 0 ib_ti ib_cmp clr clr_b in vpk vbt thr thr dout core
+xcore vdd 0 ib_ti ib_cmp pd kick kick_b clr clr_b in vpk vbt thr thr dout core
 xout dout 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_2
 cload out 0 20f

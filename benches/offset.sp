@@ -23,8 +23,11 @@ cload out 0 20f
 .control
 set wr_vecnames
 set wr_singlescale
-save in out
+save in out xs.thr xs.vpk xs.vbt
 tran 0.2n 960n
-wrdata offset.txt in out
+let thr = v(xs.thr)
+let vpk = v(xs.vpk)
+let vbt = v(xs.vbt)
+wrdata offset.txt in out thr vpk vbt
 .endc
 .end

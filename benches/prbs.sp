@@ -30,8 +30,8 @@ rtrip_peak trip_peak_source trip_peak_in 100
 rtrip_bottom trip_bottom_source trip_bottom_in 100
 vtrip trip_source 0 pwl(0 0.86 100n 0.86 700n 0.94 1300n 0.86)
 
-* the core starts as in the slicer, with CLR held for its first 80 ns, so that its operating point
-* does not depend on how ngspice reached it
+* the core starts as in the slicer, with CLR and the TIAMP kick held for its first 80 ns, so that its
+* operating point does not depend on how ngspice reached it
 vtrip_clear trip_clear_source 0 pwl(0 0 80n 0 81n {vdd})
 rtrip_clear trip_clear_source trip_clear_drive 100
 xtrip_clr trip_clear_drive 0 0 vdd_aux vdd_aux trip_clr sky130_fd_sc_hd__inv_2
@@ -40,7 +40,7 @@ rtrip trip_source trip_in 100
 xtrip_bias vdd_aux 0 0 vdd_aux trip_ready trip_ib_pk trip_ib_bt trip_ib_ti trip_ib_cmp bias
 xtrip_peak vdd_aux 0 0 vdd_aux 0 vdd_aux trip_ib_pk trip_peak_in trip_vpk trip_vpk peak_det
 xtrip_bottom vdd_aux 0 0 vdd_aux 0 vdd_aux trip_ib_bt trip_bottom_in trip_vbt trip_vbt bottom_det
-xtrip_core vdd_aux 0 trip_ib_ti trip_ib_cmp trip_clr trip_clr_b trip_in trip_vpk trip_vbt trip_thr trip_thr trip_dout core
+xtrip_core vdd_aux 0 trip_ib_ti trip_ib_cmp 0 trip_clr trip_clr_b trip_clr trip_clr_b trip_in trip_vpk trip_vbt trip_thr trip_thr trip_dout core
 xtrip_buf trip_dout 0 0 vdd_aux vdd_aux trip_out sky130_fd_sc_hd__buf_2
 xtrip_load trip_out 0 0 vdd_aux vdd_aux trip_load sky130_fd_sc_hd__inv_2
 

@@ -2,23 +2,14 @@ tiamp_dc: the core with its holds tracking the peak and bottom of a 300 mV swing
 .include cells/slicer.spice
 
 vdd vdd 0 {vdd}
-xpd vdd 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-xpdb pd 0 0 vdd vdd pd_b sky130_fd_sc_hd__inv_2
-xclr vdd 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
-xclrb clr 0 0 vdd vdd clr_b sky130_fd_sc_hd__inv_2
+.include benches/controls.inc
 
-* each detector tracks its own dc input, so that the holds sit at the swing's peak and bottom
-vpeak peak_source 0 dc 1.05
-vbottom bottom_source 0 dc 0.75
-rpeak peak_source peak_in 100
-rbottom bottom_source bottom_in 100
+.param peak_level = 1.05 bottom_level = 0.75
+.include benches/holds.inc
 vin in_source 0 dc 0.9
 rin in_source in 100
 
-xbias vdd 0 pd pd_b ready ib_pk ib_bt ib_ti ib_cmp bias
-xpeak vdd 0 pd pd_b clr clr_b ib_pk peak_in vpk vpk peak_det
-xbottom vdd 0 pd pd_b clr clr_b ib_bt bottom_in vbt vbt bottom_det
-xcore vdd 0 ib_ti ib_cmp clr clr_b in vpk vbt thr thr dout core
+xcore vdd 0 ib_ti ib_cmp pd kick kick_b clr clr_b in vpk vbt thr thr dout core
 xout dout 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_2
 cload out 0 20f

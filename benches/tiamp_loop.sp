@@ -2,25 +2,14 @@ tiamp_loop: the TIAMP loop broken at FB of the core, blocks wired as in the slic
 .include cells/slicer.spice
 
 vdd vdd 0 {vdd}
+.include benches/controls.inc
 
-* static controls from kit drivers: PD and CLR low
-xpd vdd 0 0 vdd vdd pd sky130_fd_sc_hd__inv_2
-xpdb pd 0 0 vdd vdd pd_b sky130_fd_sc_hd__inv_2
-xclr vdd 0 0 vdd vdd clr sky130_fd_sc_hd__inv_2
-xclrb clr 0 0 vdd vdd clr_b sky130_fd_sc_hd__inv_2
-
-* each detector gets its own dc input, so that the holds sit at the swing's peak and bottom
-vpeak peak_source 0 dc 0.92
-vbottom bottom_source 0 dc 0.88
+.param peak_level = 0.92 bottom_level = 0.88
+.include benches/holds.inc
 vin in_source 0 dc 0.9
-rpeak peak_source peak_in 100
-rbottom bottom_source bottom_in 100
 rin in_source in 100
 
-xbias vdd 0 pd pd_b ready ib_pk ib_bt ib_ti ib_cmp bias
-xpeak vdd 0 pd pd_b clr clr_b ib_pk peak_in vpk vpk peak_det
-xbottom vdd 0 pd pd_b clr clr_b ib_bt bottom_in vbt vbt bottom_det
-xcore vdd 0 ib_ti ib_cmp clr clr_b in vpk vbt fb thr dout core
+xcore vdd 0 ib_ti ib_cmp pd kick kick_b clr clr_b in vpk vbt fb thr dout core
 xout dout 0 0 vdd vdd out sky130_fd_sc_hd__buf_2
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__inv_2
 cload out 0 20f

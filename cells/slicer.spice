@@ -5,12 +5,14 @@ xpdb PD VSS VSS VDD VDD pd_b sky130_fd_sc_hd__inv_2 $ PD_B for the bias, the det
 xclr RST PD ready VSS VSS VDD VDD clr sky130_fd_sc_hd__or3b_2 $ CLR = RST or PD or not READY; _2 for the clear switches and 30 fF of wire
 xclrb clr VSS VSS VDD VDD clr_b sky130_fd_sc_hd__inv_2 $ CLR_B, same drive as CLR
 xladb clr pd_b VSS VSS VDD VDD ladder_b sky130_fd_sc_hd__nand2_1 $ ladder on only while CLR is high and PD low; one pfet gate to drive
+xkick PD ready VSS VSS VDD VDD kick sky130_fd_sc_hd__nor2_1 $ TIAMP kick from PD release until READY; four switch gates
+xkickb kick VSS VSS VDD VDD kick_b sky130_fd_sc_hd__inv_1 $ two gates
 
 * blocks
 xbias VDD VSS PD pd_b ready ib_pk ib_bt ib_ti ib_cmp bias
 xpeak VDD VSS PD pd_b clr clr_b ib_pk IN vpk vpk peak_det
 xbottom VDD VSS PD pd_b clr clr_b ib_bt IN vbt vbt bottom_det
-xcore VDD VSS ib_ti ib_cmp clr clr_b IN vpk vbt thr thr dout core
+xcore VDD VSS ib_ti ib_cmp PD kick kick_b clr clr_b IN vpk vbt thr thr dout core
 xout dout VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2 $ the output buffer that the specification names
 
 * clear ladder
@@ -51,7 +53,9 @@ cw_vbt vbt VSS 25f $ hold to the TIAMP and the clear switch
 cw_clr clr VSS 30f $ to every block and both clear switches
 cw_clr_b clr_b VSS 30f $ as CLR
 cw_pd_b pd_b VSS 20f $ to the bias, the detectors and the ladder gate
-cw_ready ready VSS 5f $ bias to the or3b, short
+cw_ready ready VSS 8f $ bias to the or3b and the nor2, short
+cw_kick kick VSS 10f $ to the TIAMP's kick switches
+cw_kick_b kick_b VSS 5f $ to the TIAMP's kick switch
 cw_ib_pk ib_pk VSS 10f $ bias line to the peak detector
 cw_ib_bt ib_bt VSS 10f $ bias line to the bottom detector
 cw_ib_ti ib_ti VSS 10f $ bias line to the TIAMP

@@ -1,4 +1,4 @@
-.subckt tiamp VDD VSS IB CLR CLR_B IN IN1 IN2 INM OUT
+.subckt tiamp VDD VSS IB PD KICK KICK_B IN IN1 IN2 INM OUT
 
 * bias
 XM1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reference diode, small so IB rises with its current
@@ -14,32 +14,31 @@ XR2 VDD casc_p_top VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ sets 0.45 V acros
 XM9 casc_p casc_p casc_p_top casc_p_top sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of XM20
 
 * start-up boost
-* While CLR is high and IB flows, a kick mirror pulls bias_p down and tail_g up with about 60 times
-* the bias current, and switched short diodes catch each line near its operating point. From their
-* own copies of 10 to 40 uA the lines would take hundreds of ns. The kick draws nothing without IB
-* and stops with CLR.
-XM28 kick_p CLR kick_s VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch
+* KICK is high from PD release until READY, once and for at most the bias cell's READY delay, never
+* while RST alone holds CLR. In that window a kick mirror pulls bias_p down and tail_g up with about
+* 60 times the bias current, and switched short diodes catch each line near its operating point. From
+* their own copies of 10 to 40 uA the lines would take hundreds of ns. The kick draws nothing without IB.
+XM28 kick_p KICK kick_s VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch
 XM29 kick_s IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 120 uA, 5.8 uA/um at the IB voltage
 XM30 kick_p kick_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ kick diode
 XM31 kick_n kick_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XM30
 XM32 kick_n kick_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches XM29
 XM33 bias_p kick_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 600 uA
-XM34 catch_p CLR bias_p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch, passes the low bias_p
+XM34 catch_p KICK bias_p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch, passes the low bias_p
 XM35 catch_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ lands the folds near 1.4 times their current
 XM36 tail_g kick_p VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 900 uA
-XM37 tail_g CLR catch_n VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch
+XM37 tail_g KICK catch_n VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch
 XM38 catch_n tail_g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=540 l=0.5 nf=54 ad=78.3 as=81.2 pd=555.66 ps=576.24 $ 1.7 uA/um lands the tails near their current
-XM39 kick_p CLR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the kick with CLR
-XM40 kick_n CLR_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the kick with CLR
+XM39 kick_p KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the kick
+XM40 kick_n KICK_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the kick
 
 * output precharge
-* While CLR is high, OUT is tied to IN through 1 kohm and starts near the centre of the eye.
-* Once biased, the loop overrides this path.
-XM41 OUT CLR rest VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes mid-rail at ss
-XM42 OUT CLR_B rest VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes IN above mid-rail
+* During the kick OUT is tied to IN through 1 kohm and starts near the centre of the eye. Once
+* biased, the loop overrides this path. It is open while RST is held, so IN is not loaded then.
+XM41 OUT KICK rest VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes mid-rail at ss
+XM42 OUT KICK_B rest VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes IN above mid-rail
 XR6 rest IN VSS sky130_fd_pr__res_high_po w=1.41 l=4.34 $ 1k, holds OUT while the bias comes up
-XM43 stage1 CLR park VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps XM26 from loading IN in power-down
-XM44 park kick_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick_p is high only without IB
+XM43 stage1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XM26 off in power-down
 
 * pair a, split tails
 XM10 fold_p IN1 src_a1 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion for headroom

@@ -1,11 +1,16 @@
-"""Slicing level of the offset testbench: PRBS7 to acquire, then a slow triangle through the threshold."""
+"""Slicing level of the offset testbench: PRBS7 to acquire, then a slow triangle through the threshold.
+
+The level is split into the holds' errors, the TIAMP's (THR less the holds' average) and the comparator's
+(IN less THR where OUT switches), so that a mismatch run shows which block each sample's offset comes from.
+"""
 
 import sys
 
 import numpy as np
 
 from . import pattern
-from .waveform import MeasureError, at, column, crossings, read, report, run_dir, setting
+from .prbs import WINDOW, bit_errors
+from .waveform import MeasureError, at, column, crossings, mean, read, report, run_dir, setting
 
 COMMON_MODE = 0.9
 ACQUIRE_BITS = 75
@@ -27,8 +32,8 @@ def points():
     return corners
 
 
-def slice_level(time, stimulus, output, vdd):
-    """Mean of the input levels at which OUT rises on the up-ramp and falls on the down-ramp."""
+def switching_moments(time, output, vdd):
+    """When OUT rises on the up-ramp and falls on the down-ramp of the triangle."""
     begin = turn() + SETTLE
     end = begin + 2 * RAMP
     if time[-1] < end:
@@ -39,13 +44,40 @@ def slice_level(time, stimulus, output, vdd):
         raise MeasureError(f"OUT switched {len(rises)} times up and {len(falls)} times down on the triangle, not once each")
     if not rises[0] < falls[0]:
         raise MeasureError("OUT fell before it rose on the triangle")
-    return float(np.mean(at(time, stimulus, [rises[0], falls[0]])))
+    return np.array([rises[0], falls[0]])
+
+
+def slice_level(time, stimulus, output, vdd):
+    """Mean of the input levels at which OUT rises on the up-ramp and falls on the down-ramp."""
+    return float(np.mean(at(time, stimulus, switching_moments(time, output, vdd))))
+
+
+def figures(waves, vdd, swing):
+    time = column(waves, "time")
+    stimulus, output = column(waves, "in"), column(waves, "out")
+    thr, vpk, vbt = column(waves, "thr"), column(waves, "vpk"), column(waves, "vbt")
+    moments = switching_moments(time, output, vdd)
+    level = float(np.mean(at(time, stimulus, moments)))
+
+    start = pattern.START
+    errors, _ = bit_errors(time, output, vdd, start, pattern.prbs7(ACQUIRE_BITS), start + WINDOW)
+    held_from, held_to = start + WINDOW, turn()
+    mean_vpk = mean(time, vpk, held_from, held_to)
+    mean_vbt = mean(time, vbt, held_from, held_to)
+    mean_thr = mean(time, thr, held_from, held_to)
+    return {
+        "slice_mv": 1e3 * (level - COMMON_MODE),
+        "bit_errors": errors,
+        "vpk_mv": 1e3 * (mean_vpk - (COMMON_MODE + swing / 2)),
+        "vbt_mv": 1e3 * (mean_vbt - (COMMON_MODE - swing / 2)),
+        "tiamp_mv": 1e3 * (mean_thr - (mean_vpk + mean_vbt) / 2),
+        "comparator_mv": 1e3 * float(np.mean(at(time, stimulus, moments) - at(time, thr, moments))),
+    }
 
 
 def main():
     waves = read(run_dir() / "offset.txt")
-    level = slice_level(column(waves, "time"), column(waves, "in"), column(waves, "out"), setting("vdd"))
-    report({"slice_mv": 1e3 * (level - COMMON_MODE)})
+    report(figures(waves, setting("vdd"), setting("swing")))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bursts, delay, loop, noise, offset, pattern, prbs, startup, supply, waveform
+from measure import bursts, delay, loop, noise, offset, pattern, prbs, reset, startup, supply, waveform
 from measure.waveform import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -259,6 +259,40 @@ def test_slice_level_needs_one_crossing_each_way():
         offset.slice_level(time, stimulus, out, VDD)
 
 
+def offset_waves(flip_at=None):
+    time, stimulus, out = triangle_run(0.904, 0.900)
+    bits = pattern.prbs7(offset.ACQUIRE_BITS)
+    for index, bit in enumerate(bits):
+        inside = (time >= pattern.START + index * pattern.BIT) & (time < pattern.START + (index + 1) * pattern.BIT)
+        out[inside] = VDD * (bit if index != flip_at else 1 - bit)
+    constant = np.ones_like(time)
+    return {"time": time, "in": stimulus, "out": out, "thr": 0.9005 * constant,
+            "vpk": 0.923 * constant, "vbt": 0.881 * constant}
+
+
+def test_offset_splits_into_holds_tiamp_and_comparator():
+    figures = offset.figures(offset_waves(), VDD, 0.04)
+    assert figures["slice_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["vpk_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["vbt_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["tiamp_mv"] == pytest.approx(-1.5, abs=0.01)
+    assert figures["comparator_mv"] == pytest.approx(1.5, abs=0.05)
+    assert figures["bit_errors"] == 0
+
+
+def test_offset_counts_bit_errors_after_the_window_only():
+    late = int((offset.WINDOW + 5 * pattern.BIT) // pattern.BIT)
+    assert offset.figures(offset_waves(flip_at=late), VDD, 0.04)["bit_errors"] == 1
+    assert offset.figures(offset_waves(flip_at=10), VDD, 0.04)["bit_errors"] == 0
+
+
+def test_offset_needs_the_holds():
+    waves = offset_waves()
+    del waves["vbt"]
+    with pytest.raises(MeasureError):
+        offset.figures(waves, VDD, 0.04)
+
+
 # bursts
 
 def test_second_burst_errors_and_acquisition():
@@ -443,6 +477,40 @@ def test_power_down_current_is_the_worse_case_in_both_orders(tmp_path, monkeypat
     (tmp_path / "pd_zero.txt").unlink()
     with pytest.raises(MeasureError):
         supply.main()
+
+
+# supply current with RST held
+
+def test_reset_current_is_the_worse_case_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, 1e-6, 101)
+    names = ["time", "idd", "iin", "vpk", "vbt"]
+    for common, zero in ((1.5e-3, 1.7e-3), (1.9e-3, 1.6e-3)):
+        for name, supply_current, input_current in (("common", common, 2e-6), ("zero", zero, -80e-6)):
+            rows = np.column_stack([time, supply_current + 0 * time, input_current + 0 * time, 0.79 + 0 * time, 1.01 + 0 * time])
+            write(tmp_path / f"reset_{name}.txt", names, rows)
+        reset.main()
+        out = capsys.readouterr().out
+        assert f"idd_ma = {1e3 * max(common, zero):.6g}" in out
+        assert "in_ua = 80" in out
+        assert "in_zero_ua = -80" in out
+
+
+def test_reset_current_ignores_the_kick_before_the_held_window():
+    time = np.linspace(0, 1e-6, 1001)
+    supply_current = np.where(time < reset.HELD_FROM, 5e-3, 1e-3)
+    waves = {"time": time, "idd": supply_current, "iin": 0 * time, "vpk": 0 * time, "vbt": 0 * time}
+    assert reset.held(waves)["idd"] == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_reset_current_needs_both_cases(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, 1e-6, 11)
+    write(tmp_path / "reset_common.txt", ["time", "idd", "iin", "vpk", "vbt"], np.column_stack([time] + [0 * time] * 4))
+    with pytest.raises(MeasureError):
+        reset.main()
+    with pytest.raises(MeasureError):
+        reset.figures({"common": {"idd": 1, "iin": 0, "vpk": 0, "vbt": 0}})
 
 
 # plot

@@ -91,6 +91,8 @@ def figures(waves, vdd, swing, polarity):
         "trip_mv": 1e3 * trip,
         "acq_ns": 1e9 * acquisition(time, thr, mean_thr, swing, start, wrong_starts),
         "thr_ripple_mv": 1e3 * ripple(time, thr, mean_thr, after),
+        "vpk_ripple_mv": 1e3 * ripple(time, vpk, mean_vpk, after),
+        "vbt_ripple_mv": 1e3 * ripple(time, vbt, mean_vbt, after),
         "idd_ma": 1e3 * supply,
         "vpk_err_mv": 1e3 * abs(mean_vpk - (COMMON_MODE + swing / 2)),
         "vbt_err_mv": 1e3 * abs(mean_vbt - (COMMON_MODE - swing / 2)),

@@ -136,6 +136,16 @@ def test_threshold_ripple_after_acquisition():
     assert prbs.figures(waves, VDD, 0.04, 1)["thr_ripple_mv"] == pytest.approx(5.0, abs=0.05)
 
 
+def test_each_hold_has_its_own_ripple():
+    waves = synthetic_prbs()
+    time = waves["time"]
+    waves["vpk"] = waves["vpk"] - 0.0008 * np.where((time > 900e-9) & (time < 950e-9), 1.0, 0.0)
+    waves["vbt"] = waves["vbt"] + 0.0015 * np.where((time > 1000e-9) & (time < 1010e-9), 1.0, 0.0)
+    figures = prbs.figures(waves, VDD, 0.04, 1)
+    assert figures["vpk_ripple_mv"] == pytest.approx(0.8, abs=0.05)
+    assert figures["vbt_ripple_mv"] == pytest.approx(1.5, abs=0.05)
+
+
 def test_wrong_polarity_and_late_output_are_caught():
     waves = synthetic_prbs(polarity=1)
     assert prbs.figures(waves, VDD, 0.04, -1)["bit_errors"] > 50

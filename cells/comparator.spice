@@ -7,16 +7,16 @@ XM3 tail2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26
 XM4 tail3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 80 uA
 
 * first preamp
-XM5 pre_n INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ pair offset near 1.7 mV rms, noise
-XM6 pre_p INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matches XM5
+XM5 pre_n INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ area for 1.5 mV rms of comparator offset, noise
+XM6 pre_p INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM5
 XR1 VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 3.2k, gain near 6
 XR2 VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ matches XR1
 
 * kick cancellation
 * At every input edge XM6 puts charge on INN through Cgd and, as tail1 moves, through Cgs, which
 * moved THR by 1.3 mV. XC1 returns it from pre_n, whose swing is opposite to that of pre_p.
-XC1 INN pre_n sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 32 fF, 20 fF for Cgd and 12 fF for Cgs at 40 mV swing
-XC2 INP pre_p sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ matches XC1, keeps the edges symmetric
+XC1 INN pre_n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF, 40 fF for Cgd and 24 fF for Cgs at 40 mV swing
+XC2 INP pre_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ matches XC1, keeps the edges symmetric
 
 * second preamp
 XM7 mid_n pre_p tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ speed, offset divided by the first gain

@@ -5,7 +5,7 @@ XM1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 p
 XM2 bias_p IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ four copies of IB
 XM3 bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=10.6 l=1 nf=2 ad=1.537 as=3.074 pd=11.18 ps=22.36 $ 40 uA at the density of XM18
 XM4 tail_g bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA into the tail diode, l as XM18 for the tail ratio
-XM5 tail_g tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ one tail, same density
+XM5 tail_g tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ one tail, same density
 XM6 casc_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=1 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 $ 20 uA, casc_n settles in 15 ns
 XR1 casc_n casc_n_low VSS sky130_fd_pr__res_high_po w=0.35 l=15 $ about 0.25 V across XM24 and XM25
 XM7 casc_n_low casc_n_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ replica of XM22 at twice its current
@@ -44,15 +44,15 @@ XM43 stage1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XM10 fold_p IN1 src_a1 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion for headroom
 XM11 fold_m INM src_a2 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XM10
 XR3 src_a1 src_a2 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ linear over 150 mV at 20 uA
-XM12 src_a1 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ saturates within 0.1 V, matching
-XM13 src_a2 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM12
+XM12 src_a1 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ l 5 keeps the tails within 1.3 % with 0.3 V between their drains, saturates within 0.1 V
+XM13 src_a2 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM12
 
 * pair b, split tails
 XM14 fold_p IN2 src_b1 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XM10
 XM15 fold_m INM src_b2 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XM10
 XR4 src_b1 src_b2 VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ matches XR3
-XM16 src_b1 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM12
-XM17 src_b2 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM12
+XM16 src_b1 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM12
+XM17 src_b2 tail_g VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM12
 
 * folded cascode
 XM18 fold_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 50 uA, area for matching

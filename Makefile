@@ -1,6 +1,7 @@
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG ?= signoff/slicer.toml
 BENCH ?= prbs
 CORNER ?= tt
@@ -10,27 +11,33 @@ SIM_RUNS = build/signoff/slicer.sim.prbs/spec/prbs
 
 all: stimuli
 
+# the python environment that the tests, the plots and the benches' measurement scripts run in
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
 stimuli: benches/stimuli/prbs.inc
 
-benches/stimuli/prbs.inc: benches/make_stimuli.py measure/pattern.py measure/offset.py measure/bursts.py measure/startup.py
+benches/stimuli/prbs.inc: benches/make_stimuli.py measure/pattern.py measure/offset.py measure/bursts.py measure/startup.py | $(PYTHON)
 	$(PYTHON) benches/make_stimuli.py
 
 sim: stimuli
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # signoff sim exits non-zero when a row is missed; the plot still needs the runs, and fails without them
 plot: stimuli
-	signoff sim $(CONFIG) prbs --corner tt || true
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) prbs --corner tt || true
 	$(PYTHON) -m measure.plot $(SIM_RUNS)/tt_polarity_1_swing_0.04/prbs.txt $(SIM_RUNS)/tt_polarity_1_swing_0.3/prbs.txt doc/prbs_tt.png
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
 signoff: stimuli
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
-		signoff run $$config | tee build/signoff.log; \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config | tee build/signoff.log; \
 		tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
 	done
 

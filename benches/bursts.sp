@@ -29,7 +29,7 @@ cload out 0 20f
 set wr_vecnames
 set wr_singlescale
 save in out xs.thr xs.vpk xs.vbt
-tran 0.2n 1355n
+tran 0.2n 2100n
 let thr = v(xs.thr)
 let vpk = v(xs.vpk)
 let vbt = v(xs.vbt)

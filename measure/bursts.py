@@ -8,7 +8,8 @@ from .waveform import MeasureError, column, mean, read, report, run_dir, setting
 
 FIRST_BITS = 75
 GAP = 25e-9
-SECOND_BITS = 88
+# the 400 ns window (50 bits) and then a whole PRBS7 period, so that every run length is seen after it
+SECOND_BITS = 180
 SECOND_SWING = 0.04
 
 

@@ -305,8 +305,12 @@ def test_offset_needs_the_holds():
 
 # bursts
 
+def test_second_burst_runs_a_whole_period_after_its_window():
+    assert bursts.SECOND_BITS * pattern.BIT >= prbs.WINDOW + 127 * pattern.BIT
+
+
 def test_second_burst_errors_and_acquisition():
-    time = np.arange(0, 1355e-9, 0.2e-9)
+    time = np.arange(0, 2100e-9, 0.2e-9)
     start = bursts.second_start()
     bits = pattern.prbs7(bursts.SECOND_BITS)
     index = ((time - start - 2e-9) // pattern.BIT).astype(int)

@@ -44,10 +44,20 @@ signoff: stimuli
 check: test signoff
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 
+# each block's shortest bench once at every crossing (bias: startup; detectors: det_loop; TIAMP: tiamp_dc,
+# tiamp_loop; comparator: delay; clear ladder: reset; the whole slicer: prbs), outside CI. --at pins supply and
+# temperature, so that the crossing rows' own sweeps do not multiply the runs. doc/crossings.rst keeps the results.
+CROSSING_BENCHES = startup det_loop tiamp_dc tiamp_loop delay reset prbs
+CROSSINGS = ss:1.62:85 ff:1.62:-40 ff:1.62:85 tt:1.62:27 tt:1.98:27 ss_passives_low:1.62:-40 ff_passives_high:1.98:85
+
 crossings: stimuli
-	signoff sim $(CONFIG) $(BENCH) --corner ss --at temp=85
-	signoff sim $(CONFIG) $(BENCH) --corner ff --at vdd=1.62
-	signoff sim $(CONFIG) $(BENCH) --corner ff --at vdd=1.62,temp=-40
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+		IFS=: read -r corner vdd temp <<< "$$crossing"; \
+		echo "crossing $$corner at $$vdd V, $$temp C"; \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/slicer.toml $(CROSSING_BENCHES) --corner $$corner \
+			--at vdd=$$vdd --at temp=$$temp --out build/crossings/$$corner-$$vdd-$$temp | tee build/crossings/$$corner-$$vdd-$$temp.log || true; \
+	done
 
 clean:
 	rm -rf build

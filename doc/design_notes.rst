@@ -195,5 +195,7 @@ Comparator kickback on THR
    capacitors now return that charge from the opposite preamplifier output (INN to pre_n, INP to pre_p).
    The cancellation is exact at tt and leaves under 0.4 mV a edge at ss and ff, where the MIM value and the
    device capacitances move apart; the delay rose by 0.03 to 0.07 ns. The rest of the THR ripple at 40 mV
-   swing (2.3 to 2.8 mV peak) is the holds' own: during long runs the held level of one detector droops
-   on its bleed while the other refreshes, which moves (VPK + VBT)/2 by about 2.4 mV.
+   swing (2.3 to 2.8 mV peak) is the holds' own. Its cause is slow refresh rather than droop over one run.
+   Each follower gate rests 0.2 to 0.3 V past turn-off and climbs back with about a 5 ns time constant,
+   so neither hold refreshes on runs of one or two bits. Each then droops on its 50 nA bleed for 100 to
+   200 ns between refreshes, and where one hold refreshes while the other droops the errors add in THR.

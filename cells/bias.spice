@@ -17,7 +17,7 @@ XM6 pout pout VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=
 * outputs
 XM7 IB_PK pout VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, 2 uA
 XM8 IB_TI pout VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five fingers, 10 uA
-XM9 IB_CMP pout VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five fingers, 10 uA
+XM9 IB_CMP pout VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten fingers, 20 uA, so the comparator's line settles in time at ss 85 C
 XM10 IB_BT ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ half of xm5, 2 uA
 
 * start-up

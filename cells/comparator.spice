@@ -1,7 +1,7 @@
-.subckt comparator VDD VSS IB CLR CLR_B INP INN OUT
+.subckt comparator VDD VSS IB PD CLR CLR_B INP INN OUT
 
 * bias
-XM1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference diode, 1 uA/um
+XM1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ reference diode, 1 uA/um, 20 uA for the line's settling
 XM2 tail1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ 240 uA within 0.2 V at ss
 XM3 tail2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 160 uA
 XM4 tail3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 80 uA
@@ -34,9 +34,11 @@ XM14 sink diode_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=
 XM15 sink sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same length as the pmos mirror
 XM16 swing sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 80 uA, output resistance sets the trip offset
 
-* clear
-XM17 sink CLR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns XM16 off, else it leaks 2 uA at ff
-XM18 swing CLR_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds swing high while CLR is high
+* power-down
+* CLR gates only the output NOR. The stages keep running while CLR is high, so that nothing steps
+* on the bias line when CLR falls; at ss 85 C that step was still settling 20 ns after READY.
+XM17 sink PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns XM16 off, else it leaks 2 uA at ff
+XM18 swing PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ defines swing in power-down
 
 * output gate
 XM19 swing_b swing VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on swing

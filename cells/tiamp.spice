@@ -40,6 +40,15 @@ XM42 OUT KICK_B rest VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=
 XR6 rest IN VSS sky130_fd_pr__res_high_po w=1.41 l=4.34 $ 1k, holds OUT while the bias comes up
 XM43 stage1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds XM26 off in power-down
 
+* output stage bias
+* XM27 takes its gate from its own diode rather than from bias_p, which the kick pulls far down. Driven
+* from bias_p, XM27 lifted THR by 0.3 to 0.5 V during the kick or after it, and THR's swing then disturbed
+* the comparator's bias line after READY. The gate is low-passed, to keep the IB line's noise out of THR.
+XM45 own_p IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copies IB, 10 uA
+XM46 own_p own_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=1 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ one sixth of XM27, which then carries 60 uA
+XR7 own_p load_g VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ 30k, 15 ns with XC3
+XC3 load_g VDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+
 * pair a, split tails
 XM10 fold_p IN1 src_a1 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ weak inversion for headroom
 XM11 fold_m INM src_a2 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matches XM10
@@ -66,7 +75,7 @@ XM25 mirror_s2 mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 
 
 * second stage
 XM26 OUT stage1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 60 uA, low output impedance above the loop
-XM27 OUT bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 60 uA, short for a light bias_p
+XM27 OUT load_g VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 60 uA, short for a light bias_p
 XR5 stage1 zero VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 3.5k, zero near the crossover for margin at ff
 XC1 zero OUT sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF, sets the loop bandwidth and its noise
 XC2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, shunts first-stage noise and comparator kickback

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix now in the
+Each entry is a failure met while the slicer was designed, with its cause and the fix now in the
 cell. Figures are from the schematic: from ``signoff sim`` at the corner named or, where an entry says
 so, from ngspice on copies of a signoff run's netlists with one cell changed. They describe the cut of
 the day and are not the figures of the run that the README's results table names.
@@ -199,3 +199,38 @@ Comparator kickback on THR
    Each follower gate rests 0.2 to 0.3 V past turn-off and climbs back with about a 5 ns time constant,
    so neither hold refreshes on runs of one or two bits. Each then droops on its 50 nA bleed for 100 to
    200 ns between refreshes, and where one hold refreshes while the other droops the errors add in THR.
+
+Supply current with RST held
+   The TIAMP's start-up kick (about 1.5 mA) ran whenever CLR was high and IB flowed, so with RST held the
+   supply took 3.4 mA at tt and 4.6 mA at ff, beside the ladder's 0.75 mA. The kick and the THR
+   precharge to IN now run only while KICK is high, from PD release until READY (a kit nor2 of PD and
+   READY), once and for at most the READY delay. With RST held after release the supply takes 1.60 mA at
+   tt and 2.10 mA at ff (reset bench, ``signoff sim ... reset --corner tt,ff``), and IN is no longer
+   loaded through the 1 kohm path then.
+
+Start-up at ss, 85 C
+   Start-up at ss and 85 C took 107.7 ns, and 132 ns once the comparator's first pair was doubled,
+   against 100 ns. Two causes added. The comparator's bias line (about 2.4 pF of tail gate) was fed from
+   10 uA, and its stages were switched off while CLR was high, so the step when CLR fell was still
+   settling 20 ns after READY. The TIAMP's output load took its gate from bias_p, which the kick pulls far
+   down, so THR rose by 0.3 to 0.5 V around READY and its swing reached the comparator's line through the
+   first pair's tail. The comparator's line now carries 20 uA, CLR gates only its output NOR (PD holds its
+   stages in power-down), and XM27 takes its gate from its own diode through a 30 kohm and 0.5 pF low-pass.
+   Start-up is 83.5 ns at ss, 97.0 ns at ss 85 C and 98.3 ns at tt -40 C 1.62 V (startup bench at every
+   corner and crossing row). Without the low-pass the IB line's noise reached THR and the input-referred
+   noise rose from 0.28 to 0.37 mV rms at tt and from 0.33 to 0.44 at ff; with it, 0.28 and 0.33. Taking
+   XM27's gate from bias_p outside the kick instead gave 101 to 114 ns, because its current stepped when
+   the switch changed over.
+
+Comparator offset
+   A mismatch run of the core alone (core_offset bench, 30 samples at tt, holds from sources) gave 2.09 mV
+   sigma for the comparator and 1.53 mV for the TIAMP, and the slicer's offset bench split its 3.32 mV
+   into 2.7 mV for each hold (entering halved), 1.5 to 1.7 mV for the TIAMP and 1.8 mV for the comparator.
+   The comparator's first pair is now 160/0.25 (was 80/0.25), which gives 1.57 mV on the same samples, and
+   the kickback capacitors doubled with it to 64 fF. The delay at ss rose from 1.66 to 1.91 ns.
+
+TIAMP tail ratio at ss
+   The split tails of pair A sit 0.3 V above those of pair B at 300 mV swing, and at L = 4 they carried
+   1.51 % more current at ss. Wider tails made it worse (1.69 % at W = 320), so the cause is channel-length
+   modulation rather than headroom. The tails and their diode are now L = 5, which gives 1.31 % at ss,
+   1.02 % at tt and 0.87 % at ff (tiamp_dc).

@@ -28,8 +28,15 @@ x5 mirror PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.12
 
 * follower and attack limit
 xs drain nbias VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=1 nf=2 ad=3.77 as=7.54 pd=26.58 ps=53.16 $ 13 uA attack limit, off in power-down
-xf drain gate HOLD IN sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA at 0.6 V at ss, gate above 0.1 V for VBT 0.75 V, well on IN
+xf drain gate HOLD well sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA at 0.6 V at ss, gate above 0.1 V for VBT 0.75 V
 xca VDD near gate VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bounds the gate swing below HOLD
+
+* follower well
+* the well follows IN while the detector tracks, for headroom at ss, and is moved onto HOLD while CLR is
+* high, so that IN held low during a clear cannot forward-bias the source junction against the ladder
+xw1 IN CLR_B well VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes IN near its low levels
+xw2 IN CLR well VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes IN near its high levels
+xw3 HOLD CLR_B well VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the well is a few fF
 
 * rest clamp
 * six natives in weak inversion fall below HOLD by about what the lvt follower needs at the
@@ -70,4 +77,5 @@ cw_in IN VSS 10f $ wire load, est.
 cw_ib IB VSS 5f $ wire load, est.
 cw_gate gate VSS 2f $ wire load, est.
 cw_copy copy VSS 5f $ wire load, est.
+cw_well well VSS 5f $ wire load, est.
 .ends

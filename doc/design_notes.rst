@@ -113,6 +113,32 @@ Bottom loop margin at ff with VDD at 1.62 V (open)
    46.4 degrees with the same rise at ss; 40 fF on the OTA output or a tail of 8 uA lowered the margin
    to 40.5 and 41.5 degrees. None was taken; the row is pending.
 
+Bottom follower well forward-biased during a clear with IN low
+   The bottom follower's well sat on IN, so with IN at 0 V and RST held the ladder drove VBT (9/16 of VDD)
+   into the source-to-well junction. The reset testbench took 104 uA out of IN at tt and 276 uA at ff, and
+   VBT cleared to 0.907 V at tt instead of 1.01 V. While CLR is high the well is now switched from IN to
+   HOLD (an lvt transmission gate from IN, an lvt pfet from HOLD), so it still follows IN while the detector
+   tracks. IN carries under 0.01 uA in that case at tt, ss and ff, VBT clears to the same level with IN at
+   0 V as at the common mode, and the supply current with RST held fell from 1.61 to 1.55 mA at tt. The
+   tracking figures (prbs, det_loop) moved by less than 0.1 mV and 0.7 degrees.
+
+Replica-referred level shift for the bottom detector (studied, not taken)
+   A replica of the follower at its bleed density was tried as the reference for both the balance and the
+   rest. The OTA was turned to an nfet_01v8 input with a pfet_01v8_lvt mirror on VDD, whose balance level
+   lies above the follower gate at every corner, and a native source follower with a servo-set drop across
+   200 kohm moved the OTA output onto the gate. A 5 uA replica path (mirror diode, native, drop, replica
+   follower fed from its own source current) and a small nfet amplifier set the drop so that the replica
+   source equals HOLD. Three points stopped it from being taken, all in copies of the prbs and det_loop
+   netlists. With the OTA gain left near 80 the loop had 11 to 35 degrees at ss and tt between 0.5 and
+   5 uA of follower current, because the OTA output pole fell near 7 MHz. A 200 kohm resistor from the
+   OTA output to its mirror diode set the gain near 40 and gave 66 to 100 degrees at tt, ss, ff and ff at
+   1.62 V, but VBT then sat 3 to 7 mV off the bottom at 40 mV swing with up to 11 mV of ripple, and 15 to
+   21 mV high at 300 mV. At ss the detector's nbias reaches its level about 70 ns after PD falls, only
+   5 ns before CLR does, so the servo settles after the first attack and the late shift left VBT up to
+   19 mV below the bottom, from where only the bleed raises it. The measured mismatch of the kit devices
+   (about 11 mV um for pfet_01v8_lvt, 6.2 for nfet_01v8_lvt, 4.8 for nfet_01v8) also puts the small,
+   fast OTA that the refresh needs above the 1.8 mV offset target unless its mirror is degenerated.
+
 Clear ladder
 ------------
 

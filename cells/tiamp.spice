@@ -15,9 +15,10 @@ XM9 casc_p casc_p casc_p_top casc_p_top sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 n
 
 * start-up boost
 * KICK is high from PD release until READY, once and for at most the bias cell's READY delay, never
-* while RST alone holds CLR. In that window a kick mirror pulls bias_p down and tail_g up with about
-* 60 times the bias current, and switched short diodes catch each line near its operating point. From
-* their own copies of 10 to 40 uA the lines would take hundreds of ns. The kick draws nothing without IB.
+* while RST alone holds CLR. In that window a kick mirror pulls bias_p down with about 60 times the
+* bias current and tail_g up with about 24 times, and switched short diodes catch each line near its
+* operating point. From their own copies of 10 to 40 uA the lines would take hundreds of ns. The kick
+* draws nothing without IB.
 XM28 kick_p KICK kick_s VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch
 XM29 kick_s IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 120 uA, 5.8 uA/um at the IB voltage
 XM30 kick_p kick_p VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ kick diode
@@ -26,7 +27,7 @@ XM32 kick_n kick_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as
 XM33 bias_p kick_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 600 uA
 XM34 catch_p KICK bias_p VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch, passes the low bias_p
 XM35 catch_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ lands the folds near 1.4 times their current
-XM36 tail_g kick_p VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 900 uA
+XM36 tail_g kick_p VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 240 uA, a faster tail kick left THR far off after READY
 XM37 tail_g KICK catch_n VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ switch
 XM38 catch_n tail_g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=540 l=0.5 nf=54 ad=78.3 as=81.2 pd=555.66 ps=576.24 $ 1.7 uA/um lands the tails near their current
 XM39 kick_p KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends the kick

@@ -58,6 +58,7 @@ crossings: stimuli
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/slicer.toml $(CROSSING_BENCHES) --corner $$corner \
 			--at vdd=$$vdd --at temp=$$temp --out build/crossings/$$corner-$$vdd-$$temp | tee build/crossings/$$corner-$$vdd-$$temp.log || true; \
 	done
+	$(PYTHON) -m crossings.table build/crossings "make crossings, $$(git rev-parse --short HEAD)" > build/crossings/table.rst
 
 clean:
 	rm -rf build

@@ -139,6 +139,28 @@ Replica-referred level shift for the bottom detector (studied, not taken)
    (about 11 mV um for pfet_01v8_lvt, 6.2 for nfet_01v8_lvt, 4.8 for nfet_01v8) also puts the small,
    fast OTA that the refresh needs above the 1.8 mV offset target unless its mirror is degenerated.
 
+Replica-set mirror rail for the peak detector (studied, not taken)
+   The peak OTA's mirror was moved from VDD onto a rail that a native follower drives, and a
+   five-transistor servo set that rail so that a copy of one mirror finger lands on a level taken from a
+   copy of the follower on FB. A 0.1 V gate shift across 200 um of res_high_po, an lvt clamp on the OTA
+   output and a 10 nA bleed of five 0.42/14 devices in series on IB completed it. In copies of the prbs
+   and det_loop netlists it failed on four counts. VPK sat 81 to 223 mV off at tt and ss, so acquisition
+   failed there. The loop had 35 degrees at tt and 29 at ss at the attack currents with a 16 uA tail. The
+   servo ran out of output range at ff, and at ss the rail needed 1.64 V where 1.54 V was available.
+   After PD release the 35 long bleed gates put 1.7 pF on IB, which was still at 0.65 V 200 ns later,
+   and the servo loops latched low. Its measurements of the native at about 10 nA (source 0.92 to
+   0.95 V, drain 1.65 V) show why a diode replica cannot serve: Vgs of a 3/0.9 device is -0.028 V at tt,
+   +0.090 V at ss -40 C and -0.134 V at ff 85 C. L = 1 is not a valid native length, and a 0.42/40 nfet
+   has no model bin.
+
+Lower bleed on both holds (studied, not taken)
+   With each bleed cut to about 12 nA (four 50 nA devices in series) and nothing else changed, prbs at
+   40 mV gave acquisition of 173 to 267 ns at tt and 257 to 268 ns at ff, and THR's ripple fell to 1.35 to
+   1.55 mV. At ss acquisition stayed at 1446 to 1450 ns, because the bottom hold, with 4.4 to 7.1 mV of
+   ripple, crept over microseconds. The hold errors grew, since a follower at rest then carries more than
+   its bleed: VPK sat 5.5 to 6.2 mV above the peak at tt and 12.8 to 13.9 mV at ff. A lower bleed is
+   only useful once each follower's rest is referred to the follower itself.
+
 Clear ladder
 ------------
 
@@ -225,6 +247,11 @@ Comparator kickback on THR
    Each follower gate rests 0.2 to 0.3 V past turn-off and climbs back with about a 5 ns time constant,
    so neither hold refreshes on runs of one or two bits. Each then droops on its 50 nA bleed for 100 to
    200 ns between refreshes, and where one hold refreshes while the other droops the errors add in THR.
+   A plain ngspice copy of the prbs run at ss and 40 mV (polarity 1) shows it bit by bit after 800 ns.
+   VPK sits 5 to 7 mV below the peak and VBT 3 to 6 mV above the bottom. An isolated one lifts VPK by
+   0.4 to 0.6 mV and an isolated zero lowers VBT by about as much, so neither hold reaches its level
+   within one bit. A run of seven ones lifts VPK by 2.4 mV and a run of five zeros lowers VBT by 3.6 mV,
+   and THR follows the recent density of the pattern, 5.1 mV peak to peak (thr_ripple_mv 2.59).
 
 Supply current with RST held
    The TIAMP's start-up kick (about 1.5 mA) ran whenever CLR was high and IB flowed, so with RST held the
@@ -260,3 +287,15 @@ TIAMP tail ratio at ss
    1.51 % more current at ss. Wider tails made it worse (1.69 % at W = 320), so the cause is channel-length
    modulation rather than headroom. The tails and their diode are now L = 5, which gives 1.31 % at ss,
    1.02 % at tt and 0.87 % at ff (tiamp_dc).
+
+THR far off after READY at ss, 85 C
+   make crossings found acquisition at 300 mV swing of 404 to 412 ns at ss, 85 C and 1.62 V. A plain
+   ngspice copy of that prbs run, with the TIAMP's inner nodes saved, showed why. While the kick drove
+   900 uA into tail_g, both pairs' source nodes rose above the fold nodes and the pairs were cut off, so
+   the fold current charged the mirror gate to about 1.0 V against 0.6 V in operation. After READY the
+   overcharged mirror held stage1 near VSS and THR overshot to 1.18 V (1.2 V at tt), then slewed back on
+   a mirror gate that decays only on its own subthreshold current. Landing bias_p at its current rather
+   than 1.4 times it, or precharging THR to the ladder's midpoint instead of IN, changed nothing. A tail
+   kick of 240 uA (XM36 at 24/0.5) keeps THR within its settling, and acquisition at 300 mV is 324 to
+   339 ns at ss 85 C and 196 to 281 ns at tt, ss, ff and the other crossings (copies of the prbs run;
+   the rows ending in _slow_hot now hold it).

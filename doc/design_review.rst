@@ -175,12 +175,147 @@ then simulated where the design allowed, and the result is in the last column.
        startup_fast_low_supply (met), bottom_pm_fast_low_supply (pending); slow and cold, and passives
        against transistors, are not run yet (pending item crossings)
 
-Changes since the review
-------------------------
+Review of the first cut
+-----------------------
 
-The TIAMP now takes CLR, CLR_B and IN. While CLR is high it kicks its two large bias lines to their
-operating points and ties THR to IN through 1 kohm, because from 10 uA copies the lines took about 1 us
-to charge after power-down. The ladder's taps are 7/16 and 9/16 of VDD rather than 0.8 and 1.0 V, and the
-holds rest at VSS in power-down. READY's delay capacitor is charged from the bias cell's output mirror
-rather than from its core, so that READY follows the currents that the blocks receive. These changes to
-the plan have not been reviewed.
+The first cut (every block as transistors, 13 of 15 binding locked rows met) was read as netlists and
+waveforms and simulated on copies of its netlists. The table gives each case found, the fix taken and the
+row or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - 40 mV, every corner: THR wanders by 2.2 to 3.1 mV with the pattern and acquisition ends at 1077 to
+       1396 ns, because neither hold refreshes on runs of one or two bits and each droops for 100 to 200 ns.
+     - serious
+     - not mended. Three attempts are recorded (a TIAMP start-up boost, comparator kickback cancellation, a 12 nA bleed on both holds); refresh on runs of one needs each follower's rest referred to the follower, which neither replica study reached (design notes, Detectors)
+     - rows acquisition and thr_ripple_40 at every corner, and their crossing rows
+   * - 23
+     - tt 1.98 V, ff 85 C 1.62 V, ss 85 C 1.98 V, 40 mV: thr_err is 2.74, 4.78 and 4.83 mV, because the peak
+       OTA balances against VDD and the bottom's against VSS, so the two holds' shifts cancel at one supply
+       only.
+     - serious
+     - not mended. A replica-set mirror rail (peak) and a servo-set level shift from a follower replica (bottom) were studied in copies of the netlists and not taken, for loop margin, headroom and start-up (design notes, Detectors); the rows are pending
+     - rows thr_err_40, peak_error_40 and bottom_error_40 at every corner, thr_err_40_typical_range and
+       thr_err_40_fast_low_supply (tt at 1.62 and 1.98 V, ff at 1.62 V, -40 and 85 C)
+   * - 24
+     - ff -40 C 1.62 V, 40 mV: thr_err is 12.1 mV (VBT 20 mV below the bottom), tt -40 C 1.62 V 5.8 mV,
+       because the bottom's rest chain matched its follower at the three corner points only.
+     - serious
+     - not mended. The bottom level-shift study referred the rest to a replica but left VBT 3 to 7 mV off at 40 mV once its loop had margin (design notes, Detectors); the rows are pending
+     - rows thr_err_40_fast_low_supply and thr_err_40_typical_range, with the hold error rows there
+   * - 25
+     - RST held at tt and ff: the supply takes 3.40 and 4.58 mA, because the TIAMP's start-up kick ran
+       whenever CLR was high.
+     - serious
+     - the kick and the THR precharge run from PD release until READY only (KICK = NOR of PD and READY);
+       the ladder's 0.75 mA at tt is budgeted
+     - rows reset_current (tt, 2 mA) and reset_current_corners (printed at every corner, reset bench)
+   * - 26
+     - ss 85 C: bias start-up takes 107.7 ns, because the comparator's bias line charged from 10 uA.
+     - moderate
+     - the comparator's line carries 20 uA and its stages run while CLR is high; the TIAMP's output load
+       no longer follows the kicked bias_p
+     - row startup_slow_hot (startup at ss, 85 C)
+   * - 27
+     - The bursts bench's second burst held runs of five bits at most after its 400 ns window.
+     - moderate
+     - the second burst is 180 bits, one whole PRBS7 period after its window
+     - rows burst_acquisition and burst_slice
+   * - 28
+     - The crossing rows gated bit errors alone, so a thr_err of 4.78 mV at ff 85 C 1.62 V was printed and
+       judged by nothing.
+     - moderate
+     - every figure with a limit that prbs, det_loop, tiamp_loop and startup print is a row at the
+       crossings (rows ending in _fast_low_supply and _typical_range)
+     - those rows
+   * - 29
+     - The pending list said that the hold shifts cancel in THR, that slow and cold was not run (it is the
+       ss corner), and that droop caused the ripple of case 22.
+     - minor
+     - the pending list and the design notes now say what the runs show
+     - signoff/pending, read against the run of record
+   * - 30
+     - Plain ngspice stops on the kit's binned models with nf devices unless the kit's settings are read.
+     - minor
+     - a .spiceinit with ``set ngbehavior=hsa`` and ``set ng_nomodcheck`` in every plain run folder
+     - none needed
+   * - 31
+     - While CLR is high THR was tied to IN through 1 kohm, pushing up to 0.2 mA into the transimpedance
+       stage, and with IN low the bottom follower's well-to-IN junction was forward biased. These changes
+       were never reviewed.
+     - moderate
+     - the precharge runs during the kick only; the bottom follower's well is on IN only while tracking;
+       a fresh review of the changed plan (next section)
+     - reset bench (in_ua and in_zero_ua, IN current with RST held at the common mode and at 0 V)
+
+Review of the changed plan
+--------------------------
+
+The changes above (THR precharged to IN through 1 kohm during the kick, ladder taps at 7/16 and 9/16 of
+VDD, READY from the output mirror, the kick once after PD release) and the planned detector change (levels
+referred to replicas of the followers, bleed near 15 nA) were reviewed by a reviewer who had only the
+specification and the plan, by hand calculation and single-device ngspice sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Peak replica: at the bleed density the native follower needs Vgs of -0.36 V at tt, -0.17 V at ss
+       -40 C and -0.55 V at ff 85 C, which a native wired as a diode cannot copy (it sits near 0 V in
+       triode). The OTA would balance 0.17 to 0.55 V above the bleed level and VPK would sit 4 to 14 mV
+       high, or run away.
+     - serious
+     - no diode replica was built. The peak study held its native replica in saturation from a servo and measured Vgs of a 3/0.9 native at about 10 nA as -0.028, +0.090 and -0.134 V at tt, ss -40 C and ff 85 C, which confirms the finding; the study was not taken
+     - rows peak_error_40 at every corner and at the crossing rows; det_loop
+   * - 33
+     - Rest clamp at a few times the bleed density is hundreds of um wide, puts 274 fF on the OTA output and
+       gives a 170 ns recovery, so no single-bit run refreshes.
+     - serious
+     - no rest clamp sits on an OTA output in the product. The peak study's lvt clamp there showed the trade of shift against refresh time that the finding predicts, and was not taken
+     - rows thr_ripple_40 and acquisition; prbs prints each hold's own ripple (vpk_ripple_mv, vbt_ripple_mv)
+   * - 34
+     - A mirror moved onto a replica-set rail can swing past balance only by its own Vgs less Vdsat: at ff
+       85 C too little for the attack current, at ss -40 C no headroom.
+     - serious
+     - the mirrors stay on their rails. In the peak study the replica-set rail needed 1.64 V at ss where 1.54 V was available, and the servo ran out of range at ff, as the finding predicts
+     - rows acquisition at ff and ss, bottom_error_40 and peak_error_40 at every corner
+   * - 35
+     - On a supply ramp with PD and RST low the kick window opens with the ramp and closes at READY, near
+       1 V of supply, and RST alone no longer opens it.
+     - moderate
+     - none in the circuit: on a 10 us ramp the TIAMP's lines charge from their own copies before VDD is in
+       range, and the datasheet asks for one RST once VDD is in range
+     - row reset_slice (a 40 mV burst after the ramp and one 25 ns RST, every corner)
+   * - 36
+     - The READY delay from the ramp alone is 27 to 44 ns; VBT must climb from VSS to within 31 mV of
+       0.911 V (1.62 V) within it.
+     - minor
+     - READY comes 55 to 90 ns after PD falls once the bias start-up is added; the clear gates are 16 and
+       32 um
+     - rows clear_time, burst_acquisition (sequence 3, PD with IN at 0 V) and acquisition at every corner
+   * - 37
+     - At 1.62 V the 9/16 tap (0.911 V) is 31 mV above a 40 mV bottom; with ss devices and low resistors
+       the pfet ladder switch must be 74 ohm or less.
+     - minor
+     - none needed. With ss devices and low passives at -40 C and 1.62 V, VBT clears to 0.905 V (the tap is 0.911 V), and prbs at 40 mV slices every bit after 400 ns
+     - make crossings (ss devices with low passives: reset and prbs); see the crossings table
+   * - 38
+     - The bleed follows the bias current, 1.36 to 1.7 times nominal at ff 85 C, and the hold is 11 % low,
+       so a 15 nA bleed droops 0.53 mV over 56 ns there.
+     - minor
+     - the bleed stays at 50 nA, which droops 1.2 mV over the longest run at tt on 2.4 pF, over the 0.5 mV asked; a 12 nA bleed met the droop but raised the hold errors to 13.9 mV at ff (design notes, Lower bleed on both holds); pending with the detector rows
+     - row thr_ripple_40 at ff and at the crossing rows

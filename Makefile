@@ -7,9 +7,25 @@ BENCH ?= prbs
 CORNER ?= tt
 SIM_RUNS = build/signoff/slicer.sim.prbs/spec/prbs
 
-.PHONY: all stimuli sim plot test signoff check crossings clean
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-all: stimuli
+.PHONY: all stimuli layout layout-plot sim plot test signoff check crossings clean
+
+all: stimuli layout
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout.log 2>&1
+	@test -s $@ || { grep -i error build/layout.log; exit 1; }
+
+layout-plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@ 900
 
 # the python environment that the tests, the plots and the benches' measurement scripts run in
 $(PYTHON): requirements.txt
@@ -33,7 +49,7 @@ plot: stimuli
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-signoff: stimuli
+signoff: stimuli layout
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \

@@ -614,7 +614,9 @@ set shelf [expr {max($shelf, $top)}]
 set out_right [expr {max($out_right, $x1 + 0.6)}]
 ring out_pmos n VDD $ox0 $pbase_out $out_right [expr {$shelf + 0.6}]
 
-# wiring
+# wiring, one trunk or drop a line
+# The coordinates were picked once by a throwaway search over the track list for free metal3 and
+# metal4 paths. That search is not part of the project, so these lines are edited here directly.
 drop kick_n 30.180 76.000 71.825
 drop kick_n 39.460 110.950 76.000
 trunk kick_n 61.500 45.150 75.450

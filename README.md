@@ -21,8 +21,8 @@ it. A self-biased bias cell feeds every block and raises READY once its currents
 ## Results
 
 Every figure below is from the schematic: transistor-level SPICE of every block with junction areas
-and estimated wire loads, simulated in ngspice. None is from an extracted layout (the core is not drawn
-yet) or from the model (not built yet). All come from one run, `signoff run signoff/slicer.toml` of
+and estimated wire loads, simulated in ngspice. None is from an extracted layout (the run predates the
+drawn core) or from the model (not built yet). All come from one run, `signoff run signoff/slicer.toml` of
 2026-12-24 on the cells of commit 2a75a06, copied from the table that run wrote
 (build/signoff/slicer/spec/table.md). The locked rows come first; rows marked (project) are the
 project's own, from the design reviews. Where is the case that gave the worst figure. The .ci/run on a
@@ -95,7 +95,9 @@ $PDK_ROOT, and Python 3 with the packages in requirements.txt.
 
 ```
 make plot      # prbs testbench at tt, writes doc/prbs_tt.png (IN, THR, VPK, VBT and OUT)
-make check     # the pytest tests, then signoff run on each configuration in signoff/
+make layout    # the threshold core's GDS, build/layout/core.gds, from layout/core.tcl in Magic
+make layout-plot  # doc/core_layout.png of that GDS, drawn by KLayout's Python module ($PYTHON_EXE)
+make check     # the pytest tests, the layout, then signoff run on each configuration in signoff/
 ```
 
 `make check` is the test command that CI runs (.ci/run installs the Python packages into build/venv
@@ -109,6 +111,7 @@ clone of commit 8e2cbfc), under the 30 minutes that CI aims at.
 | cells | one SPICE subcircuit a block: bias, peak_det, bottom_det, tiamp, comparator, core, and the top, slicer |
 | benches | ngspice testbenches; benches/stimuli holds their input sources, written by benches/make_stimuli.py |
 | measure | the testbenches' measurement scripts |
-| tests | pytest tests of the measurement scripts; tests/cases holds the inputs they use |
-| signoff | the configuration, the locked limits and the pending list |
+| tests | pytest tests of the measurement scripts; tests/cases holds the inputs they use, tests/faults the planted faults |
+| layout | core.tcl, the Magic script that draws the threshold core, and plot.py, which pictures it |
+| signoff | the configurations (slicer of kind models, core of kind analog), the locked limits and the pending list |
 | doc | design review, design notes, plots |

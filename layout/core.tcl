@@ -102,7 +102,6 @@ proc resistor {name w l x y top bottom {orient 0}} {
 # tracks: horizontal metal2 (rows, rings) and metal4 (trunks) that drops can land on
 
 set tracks {}
-set rows {}
 
 proc track {key net layer y x1 x2} {
     global tracks
@@ -110,19 +109,11 @@ proc track {key net layer y x1 x2} {
     lappend tracks [list $key $net $layer $y $x1 $x2]
 }
 
-proc ty {key net} {
-    global tracks
-    foreach item $tracks {
-        lassign $item k n layer y
-        if {$k eq $key && $n eq $net} { return $y }
-    }
-    error "no track of $net in $key"
-}
 
 # a row of single fingers of one size that share diffusion; a "|" in the column list starts a
 # new island. gates holds "net side" for each finger, or "= side" for a dummy tied to its outer column.
 proc row {key flavour w l x0 yc cols gates sd top bottom} {
-    global rows margin gap
+    global margin gap
     set pitch [expr {$l + 0.29}]
     set g2p [expr {[string index $flavour 0] eq "p" ? 0.32 : 0.275}]
     set ytop [expr {$yc + $w / 2.0}]
@@ -240,17 +231,11 @@ proc row {key flavour w l x0 yc cols gates sd top bottom} {
     set yb [expr {$ybot - 0.85 - 0.6 * max([llength $bottom] - 1, 0) - 0.2}]
     if {[llength $top] == 0} { set yt [expr {$ytop + 0.5}] }
     if {[llength $bottom] == 0} { set yb [expr {$ybot - 0.5}] }
-    dict set rows $key [list $xl $yb $xr $yt]
     return [list $xl $yb $xr $yt]
 }
 
 set margin 0.8
 set gap 1.0
-
-proc extent {key} {
-    global rows
-    return [dict get $rows $key]
-}
 
 # guard rings: substrate taps (p) or a well with its taps (n), metal1 over the ring and metal2
 # along its top and bottom sides for drops
@@ -391,7 +376,7 @@ foreach pattern $order index {1 2 3 4} {
 set tails_right [expr {$xr + 0.6}]
 set tails_top $y
 
-# tiamp input quad, common centroid: A C C A | B D D B over D B B D | C A A C
+# tiamp input quad, common centroid: D B B D | C A A C under A C C A | B D D B
 set base [expr {$tails_top + 1.5}]
 set y [expr {$base + 0.6}]
 set quad_rows {
@@ -520,7 +505,7 @@ resistor res_rest 1.41 4.34 95.1 -6.0 rest IN
 resistor res_cascode 0.35 15 98.5 -12.0 casc_n casc_n_low
 resistor res_top 0.35 45 100.0 -29.0 VDD casc_p_top 90
 
-# comparator pmos-free part: first pair (common centroid), tails, second pair and its followers
+# comparator first pair (common centroid), tails, second pair and its followers
 set cx0 [expr {$tails_right + 2.0}]
 set cbase 0.0
 set y [expr {$cbase + 0.6}]
@@ -544,9 +529,8 @@ foreach pattern $pair_rows index {1 2} {
 }
 set pair_top $y
 set y [expr {$cbase + 0.6}]
-set cols [list c_IB c_IB VSS {*}[repeat {tail1 VSS} 6] {*}[repeat {tail2 VSS} 4] {*}[repeat {tail3 VSS} 2] VSS]
+set cols [list IB_CMP IB_CMP VSS {*}[repeat {tail1 VSS} 6] {*}[repeat {tail2 VSS} 4] {*}[repeat {tail3 VSS} 2] VSS]
 set gates [list {= b} {*}[repeat {{IB_CMP t}} 25] {= b}]
-set cols [lreplace $cols 0 1 IB_CMP IB_CMP]
 lassign [row cmp_tail1 nlvt 10 0.5 [expr {$pair_right + 1.7 + $margin}] [above $y 10 0] $cols $gates {VSS tail1 tail2 tail3 IB_CMP} {IB_CMP} {}] xl yb ctail_right y
 set y [expr {$y + 0.5}]
 set cols [list VSS VSS {*}[repeat {tail3 VSS} 2] {*}[repeat {tail2 VSS} 4] {*}[repeat {tail1 VSS} 6] VSS]

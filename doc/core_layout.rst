@@ -72,6 +72,36 @@ Every NMOS group has a substrate guard ring tied to VSS, with tap lines between 
 would otherwise lie more than 15 um from a tap. Every PMOS group has a well ring tied to VDD, or to
 the source of the cascode that owns the well.
 
+Ports
+-----
+
+Every port is labelled on metal2 in the top cell, on a track of its own net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Label placed on
+   * - VDD, VSS
+     - the TIAMP well ring and the lowest tail ring
+   * - IB_TI
+     - the gate track of XM29 in the TIAMP's grounded-source row
+   * - IB_CMP
+     - the gate track of the comparator tails
+   * - PD, KICK, KICK_B
+     - the gate tracks of the TIAMP's power-down and kick switches
+   * - CLR, CLR_B
+     - the gate tracks of the comparator's clear devices
+   * - IN
+     - the end of the TIAMP's precharge resistor XR6
+   * - VPK, VBT, FB
+     - the gate tracks of the input quad
+   * - THR
+     - the drain track of the TIAMP output device XM26
+   * - DOUT
+     - the drain track of the comparator's output gate
+
 Checks
 ------
 
@@ -83,6 +113,29 @@ core's bias currents and holds come from their own blocks. The configuration has
 so its limit is the specification's 2.5 ns, written in it. The planted fault
 tests/faults/quad_drain_on_wrong_fold.patch straps one drain column of the input quad to the wrong
 fold node, and LVS must fail on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - Result
+     - Status
+   * - DRC, KLayout deck and Magic full rules
+     - no error
+     - met
+   * - LVS
+     - unique match, 96 devices and 51 nets after merging
+     - met
+   * - comparator delay at 10 mV overdrive, extracted
+     - 2.42 ns at tt, 2.94 ns at ss, 2.02 ns at ff
+     - missed at ss (limit 2.5 ns)
+   * - planted fault (quad drain on the wrong fold)
+     - LVS fails on it
+     - caught
+
+The delay misses at ss because of the comparator's wiring capacitance. Without it the same netlist
+gives 2.01 ns at ss. The row is in signoff/pending with its breakdown by net.
 
 The slicer's configuration gives the core its layout key, so every slicer testbench simulates the
 extracted core, and cells/core.spice carries no estimated wire loads.

@@ -41,5 +41,7 @@ while not cursor.at_end():
     view.set_layer_properties(cursor, node)
     cursor.next()
 
-height = int(width * view.box().height() / max(view.box().width(), 1))
+extent = view.active_cellview().layout().top_cell().dbbox()
+view.zoom_box(extent.enlarged(2.0, 2.0))
+height = int(width * (extent.height() + 4.0) / (extent.width() + 4.0))
 view.save_image(png, width, max(height, 100))

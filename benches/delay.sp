@@ -1,4 +1,4 @@
-delay: the core, buf_2 and its load, holds tracking dc inputs; trip from a slow dc sweep, then steps 10 mV past it from 30 mV on the other side
+delay: the core, buf_2 and its load, holds tracking dc inputs; trip from a coarse and a fine dc sweep, then steps 10 mV past it from 30 mV on the other side
 .include cells/slicer.spice
 
 .param trip = 0.9
@@ -19,7 +19,13 @@ cload out 0 20f
 .control
 set wr_vecnames
 set wr_singlescale
-dc vin 0.86 0.94 0.1m
+* coarse sweep, then a fine one around its trip, a third of the points of one fine sweep
+dc vin 0.86 0.94 0.5m
+let half = 0.5 * v(vdd)[0]
+meas dc coarse find v(in) when v(out)=$&half rise=1
+let low = coarse - 0.001
+let high = coarse + 0.001
+dc vin $&low $&high 0.02m
 let in = v(in)
 let out = v(out)
 wrdata delay_dc.txt in out

@@ -2,15 +2,15 @@
 
 * bias
 XM1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ reference diode, 1 uA/um, 20 uA for the line's settling
-XM2 tail1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ 240 uA within 0.2 V at ss
-XM3 tail2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 160 uA
-XM4 tail3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 80 uA
+XM2 tail1 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ 360 uA within 0.2 V at ss, for the lower first-stage loads
+XM3 tail2 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ 240 uA
+XM4 tail3 IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 160 uA, for the drawn output stage's wiring
 
 * first preamp
 XM5 pre_n INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ area for 1.5 mV rms of comparator offset, noise
 XM6 pre_p INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ matches XM5
-XR1 VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 3.2k, gain near 6
-XR2 VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ matches XR1
+XR1 VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ 2.2k, a faster pole under the kick capacitors and the drawn wiring
+XR2 VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ matches XR1
 
 * kick cancellation
 * At every input edge XM6 puts charge on INN through Cgd and, as tail1 moves, through Cgs, which
@@ -21,18 +21,18 @@ XC2 INP pre_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ matches XC1, keeps the ed
 * second preamp
 XM7 mid_n pre_p tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ speed, offset divided by the first gain
 XM8 mid_p pre_n tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches XM7
-XR3 VDD mid_n VSS sky130_fd_pr__res_high_po w=1.41 l=22 $ 5.5k, gain near 6
-XR4 VDD mid_p VSS sky130_fd_pr__res_high_po w=1.41 l=22 $ matches XR3
+XR3 VDD mid_n VSS sky130_fd_pr__res_high_po w=1.41 l=14.5 $ 3.7k, the drop of 5.5k at 160 uA
+XR4 VDD mid_p VSS sky130_fd_pr__res_high_po w=1.41 l=14.5 $ matches XR3
 
 * output stage
-XM9 diode_p mid_p tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ speed
-XM10 diode_n mid_n tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM9
-XM11 diode_p diode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at ss
-XM12 diode_n diode_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM11
-XM13 swing diode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA pull-up, l 0.5 for leakage
-XM14 sink diode_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM12
-XM15 sink sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same length as the pmos mirror
-XM16 swing sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 80 uA, output resistance sets the trip offset
+XM9 diode_p mid_p tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ speed
+XM10 diode_n mid_n tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches XM9
+XM11 diode_p diode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for headroom at ss
+XM12 diode_n diode_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches XM11
+XM13 swing diode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 160 uA pull-up, l 0.5 for leakage
+XM14 sink diode_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches XM12
+XM15 sink sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same length as the pmos mirror
+XM16 swing sink VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 160 uA, output resistance sets the trip offset
 
 * power-down
 * CLR gates only the output NOR. The stages keep running while CLR is high, so that nothing steps

@@ -424,9 +424,9 @@ set cols {VSS VSS mirror_s1 | mirror_s2 VSS mirror_s2 | mirror_s1 VSS VSS}
 set gates {{= b} {mirror t} {mirror t} {mirror t} {mirror t} {= b}}
 lassign [row mirror nlvt 6 6 [expr {$x1 + 1.7 + $margin}] [above $y 6 0] $cols $gates {VSS mirror_s1 mirror_s2} {mirror} {}] xl yb x1 top
 set shelf [expr {max($shelf, $top)}]
-set cols {IB_TI IB_TI VSS bias_p VSS bias_p VSS casc_p casc_p}
-set gates {{= t} {IB_TI b} {IB_TI b} {IB_TI b} {IB_TI b} {IB_TI b} {IB_TI b} {= t}}
-lassign [row bias nlvt 2.5 1 [expr {$x1 + 1.7 + $margin}] [above $y 2.5 1] $cols $gates {VSS bias_p IB_TI/casc_p} {} {IB_TI}] xl yb x1 top
+set cols {IB_TI IB_TI VSS bias_p VSS bias_p VSS casc_p casc_p | VSS own_p own_p}
+set gates {{= t} {IB_TI b} {IB_TI b} {IB_TI b} {IB_TI b} {IB_TI b} {IB_TI b} {= t} {IB_TI b} {= t}}
+lassign [row bias nlvt 2.5 1 [expr {$x1 + 1.7 + $margin}] [above $y 2.5 1] $cols $gates {VSS bias_p IB_TI/casc_p/own_p} {} {IB_TI}] xl yb x1 top
 set shelf [expr {max($shelf, $top, $quad_top)}]
 set nfet_right [expr {max($x1, $shelf_right) + 0.6}]
 ring tiamp_nfet p VSS 0.3 $base $nfet_right [expr {$shelf + 0.6}]
@@ -467,8 +467,8 @@ set upper [expr {max($upper, $top)}]
 lassign [row cascode_source p 2.7 1 [expr {$x1 + 1.7 + $margin}] [above $y 2.7 0] {VDD casc_n VDD} {{bias_p t} {bias_p t}} \
     {VDD casc_n} {bias_p} {}] xl yb x1 top
 set upper [expr {max($upper, $top)}]
-lassign [row output_source p 8 1 [expr {$x1 + 1.7 + $margin}] [above $y 8 0] {VDD THR VDD} {{bias_p t} {bias_p t}} \
-    {VDD THR} {bias_p} {}] xl yb x1 top
+lassign [row output_source p 8 1 [expr {$x1 + 1.7 + $margin}] [above $y 8 0] {VDD THR VDD} {{load_g t} {load_g t}} \
+    {VDD THR} {load_g} {}] xl yb x1 top
 set upper [expr {max($upper, $top)}]
 lassign [row kick_end_p p 1 0.15 [expr {$x1 + 1.7 + $margin}] [above $y 1 2] {VDD kick_p} {{KICK t}} \
     {below VDD kick_p} {KICK} {}] xl yb x1 top
@@ -491,6 +491,13 @@ foreach key {cascode_p cascode_m cascode_top} source {fold_p fold_m casc_p_top} 
 set cascode_right [expr {$x - 2.2}]
 set margin 0.8
 
+# tiamp output load bias, top right: diode in its own well, low-pass resistor and capacitor
+set y 72.0
+lassign [row load_diode p 2.7 1 151.5 [above $y 2.7 0] {VDD own_p} {{own_p t}} {VDD own_p} {own_p} {}] xl yb x1 top
+ring load_diode_well n VDD [expr {$xl - 0.6}] [expr {$y - 0.6}] [expr {$x1 + 0.6}] [expr {$top + 0.6}]
+resistor res_load 0.35 32 135.5 112.0 load_g own_p 90
+capacitor mim_load 15.8 141.0 100.0 load_g VDD
+
 # tiamp capacitors and resistors below the tails
 set mim_bottom_y -18.0
 capacitor mim_compensation 31.62 19.0 $mim_bottom_y zero THR
@@ -505,7 +512,7 @@ resistor res_rest 1.41 4.34 95.1 -6.0 rest IN
 resistor res_cascode 0.35 15 98.5 -12.0 casc_n casc_n_low
 resistor res_top 0.35 45 100.0 -29.0 VDD casc_p_top 90
 
-# comparator first pair (common centroid), tails, second pair and its followers
+# comparator first pair (common centroid) and tails
 set cx0 [expr {$tails_right + 2.0}]
 set cbase 0.0
 set y [expr {$cbase + 0.6}]
@@ -529,92 +536,85 @@ foreach pattern $pair_rows index {1 2} {
 }
 set pair_top $y
 set y [expr {$cbase + 0.6}]
-set cols [list IB_CMP IB_CMP VSS {*}[repeat {tail1 VSS} 6] {*}[repeat {tail2 VSS} 4] {*}[repeat {tail3 VSS} 2] VSS]
-set gates [list {= b} {*}[repeat {{IB_CMP t}} 25] {= b}]
+set cols [list VSS VSS IB_CMP VSS {*}[repeat {tail1 VSS} 9] {*}[repeat {tail2 VSS} 6] {*}[repeat {tail3 VSS} 4] VSS]
+set gates [list {= b} {*}[repeat {{IB_CMP t}} 40] {= b}]
 lassign [row cmp_tail1 nlvt 10 0.5 [expr {$pair_right + 1.7 + $margin}] [above $y 10 0] $cols $gates {VSS tail1 tail2 tail3 IB_CMP} {IB_CMP} {}] xl yb ctail_right y
 set y [expr {$y + 0.5}]
-set cols [list VSS VSS {*}[repeat {tail3 VSS} 2] {*}[repeat {tail2 VSS} 4] {*}[repeat {tail1 VSS} 6] VSS]
-set gates [list {= b} {*}[repeat {{IB_CMP t}} 24] {= b}]
+set cols [list VSS VSS {*}[repeat {tail3 VSS} 4] {*}[repeat {tail2 VSS} 6] {*}[repeat {tail1 VSS} 9] VSS]
+set gates [list {= b} {*}[repeat {{IB_CMP t}} 38] {= b}]
 lassign [row cmp_tail2 nlvt 10 0.5 [expr {$pair_right + 1.7 + $margin}] [above $y 10 0] $cols $gates {VSS tail1 tail2 tail3} {IB_CMP} {}] xl yb x1 y
 set y [expr {max($y, $pair_top) + 0.6}]
 set cmp_tap $y
+
+# second pair and the output stage's nmos on the shelf above, next to the first pair
 set y [expr {$y + 0.6}]
-set cols {mid_n tail2 | tail2 mid_p | mid_p tail2 | tail2 mid_n | mid_n tail2 | tail2 mid_p | mid_p tail2 | tail2 mid_n | diode_p tail3 | tail3 diode_n}
-set gates {{pre_p t} {pre_n t} {pre_n t} {pre_p t} {pre_p t} {pre_n t} {pre_n t} {pre_p t} {mid_p t} {mid_n t}}
-lassign [row second nlvt 8 0.15 [expr {$cx0 + 1.2 + $margin}] [above $y 8 0] $cols $gates \
-    {tail2 mid_n mid_p tail3 diode_p/diode_n} {pre_p pre_n mid_p mid_n} {}] xl yb x1 top
-set cmp_nfet_right [expr {$ctail_right + 0.6}]
-set cmp_nfet_top [expr {$top + 0.6}]
+set cols {mid_n tail2 | tail2 mid_p | mid_p tail2 | tail2 mid_n | mid_n tail2 | tail2 mid_p | mid_p tail2 | tail2 mid_n}
+set gates {{pre_p t} {pre_n b} {pre_n b} {pre_p t} {pre_p t} {pre_n b} {pre_n b} {pre_p t}}
+lassign [row second nlvt 8 0.15 [expr {$cx0 + 1.2 + $margin}] [above $y 8 2] $cols $gates \
+    {tail2 mid_n mid_p} {pre_p} {pre_n}] xl yb x1 top
+set shelf $top
+lassign [row output_pair nlvt 8 0.15 [expr {$x1 + 1.7 + $margin}] [above $y 8 2] {diode_p tail3 | tail3 diode_n | diode_n tail3 | tail3 diode_p} \
+    {{mid_p t} {mid_n b} {mid_n b} {mid_p t}} {tail3 diode_p diode_n} {mid_p} {mid_n}] xl yb x1 top
+set shelf [expr {max($shelf, $top)}]
+lassign [row out_sink nlvt 6 0.5 [expr {$x1 + 1.7 + $margin}] [above $y 6 0] {VSS swing VSS sink VSS swing VSS} [repeat {{sink t}} 6] \
+    {VSS sink swing} {sink} {}] xl yb x1 top
+set shelf [expr {max($shelf, $top)}]
+set gap 2.0
+lassign [row out_logic_n n 1 0.15 [expr {$x1 + 1.7 + $margin}] [above $y 1 3] {sink VSS | VSS swing | VSS swing_b | DOUT VSS | VSS DOUT} \
+    {{PD t} {PD t} {swing t} {swing_b t} {CLR t}} {below VSS sink/swing_b/DOUT swing} {PD swing swing_b CLR} {}] xl yb x1 top
+set shelf [expr {max($shelf, $top)}]
+set gap 1.0
+set cmp_nfet_right [expr {max($ctail_right, $x1) + 0.6}]
+set cmp_nfet_top [expr {$shelf + 0.6}]
 ring cmp_nfet p VSS $cx0 $cbase $cmp_nfet_right $cmp_nfet_top
 tapline cmp_nfet_tap p VSS $cx0 $cmp_nfet_right $cmp_tap
 
-# comparator loads and kickback capacitors above
-set ry [expr {$cmp_nfet_top + 12.0}]
-set rx [expr {$cx0 + 1.5}]
-foreach name {load1_dummy1 load1_n load1_p load1_dummy2} top {VDD VDD VDD VDD} bottom {VDD pre_n pre_p VDD} {
-    resistor $name 1.41 12 $rx $ry $top $bottom
-    set rx [expr {$rx + 4.0}]
-}
-set rx [expr {$rx + 1.0}]
-foreach name {load2_dummy1 load2_n load2_p load2_dummy2} top {VDD VDD VDD VDD} bottom {VDD mid_n mid_p VDD} {
-    resistor $name 1.41 22 $rx [expr {$ry + 5.0}] $top $bottom
-    set rx [expr {$rx + 4.0}]
-}
-capacitor mim_kick_n 5.5 [expr {$rx + 5.0}] [expr {$ry - 2.0}] THR pre_n
-capacitor mim_kick_p 5.5 [expr {$rx + 5.0}] [expr {$ry + 8.0}] IN pre_p
-
-# comparator output stage, apart in the lower right corner
-set ox0 [expr {$cx0 + 3.0}]
-set obase -34.0
-set y [expr {$obase + 0.6}]
-lassign [row out_sink nlvt 6 0.5 [expr {$ox0 + 1.2 + $margin}] [above $y 6 0] {sink VSS} {{sink t}} {sink VSS} {sink} {}] xl yb x1 top
-set shelf $top
-lassign [row out_swing nlvt 12 0.5 [expr {$x1 + 1.7 + $margin}] [above $y 12 0] {swing VSS} {{sink t}} {swing VSS} {sink} {}] xl yb x1 top
-set shelf [expr {max($shelf, $top)}]
-set gap 2.0
-lassign [row out_logic_n n 1 0.15 [expr {$x1 + 1.7 + $margin}] [above $y 1 2] {sink VSS | VSS swing_b | DOUT VSS | VSS DOUT} \
-    {{CLR t} {swing t} {swing_b t} {CLR t}} {below VSS sink/swing_b/DOUT} {CLR swing swing_b} {}] xl yb x1 top
-set shelf [expr {max($shelf, $top)}]
-set gap 1.0
-set out_right [expr {$x1 + 0.6}]
-ring out_nmos p VSS $ox0 $obase $out_right [expr {$shelf + 0.6}]
-
-set pbase_out [expr {$shelf + 2.0}]
+# output stage pmos in one well above, right of the second-stage loads
+set ox0 [expr {$cx0 + 17.0}]
+set pbase_out [expr {$cmp_nfet_top + 1.5}]
 set y [expr {$pbase_out + 0.6}]
 set gap 2.0
-lassign [row out_mirror plvt 4 0.5 [expr {$ox0 + 1.2 + $margin}] [above $y 4 0] {diode_p VDD diode_n | VDD sink} \
-    {{diode_p t} {diode_n t} {diode_n t}} {VDD diode_p/diode_n/sink} {diode_p diode_n} {}] xl yb x1 top
-set gap 1.0
+lassign [row out_mirror_p plvt 4 0.5 [expr {$ox0 + 1.2 + $margin}] [above $y 4 0] {swing VDD swing | diode_p VDD diode_p | swing VDD swing} \
+    [repeat {{diode_p t}} 6] {VDD swing diode_p} {diode_p} {}] xl yb x1 top
 set shelf $top
-lassign [row out_pull plvt 8 0.5 [expr {$x1 + 1.7 + $margin}] [above $y 8 0] {VDD swing} {{diode_p t}} {VDD swing} {diode_p} {}] xl yb x1 top
-set shelf [expr {max($shelf, $top)}]
-lassign [row out_hold p 4 0.15 [expr {$x1 + 1.7 + $margin}] [above $y 4 0] {VDD swing} {{CLR_B t}} {VDD swing} {CLR_B} {}] xl yb x1 top
+lassign [row out_mirror_n plvt 4 0.5 [expr {$x1 + 1.7 + $margin}] [above $y 4 0] {diode_n VDD sink VDD diode_n} \
+    [repeat {{diode_n t}} 4] {VDD diode_n sink} {diode_n} {}] xl yb x1 top
 set shelf [expr {max($shelf, $top)}]
 lassign [row out_inverter phvt 2 0.15 [expr {$x1 + 1.7 + $margin}] [above $y 2 0] {VDD swing_b} {{swing t}} {VDD swing_b} {swing} {}] xl yb x1 top
 set shelf [expr {max($shelf, $top)}]
 lassign [row out_nor phvt 4 0.15 [expr {$x1 + 1.7 + $margin}] [above $y 4 0] {VDD nor_mid | nor_mid DOUT} {{CLR t} {swing_b t}} \
     {VDD/DOUT nor_mid} {CLR swing_b} {}] xl yb x1 top
 set shelf [expr {max($shelf, $top)}]
-set out_right [expr {max($out_right, $x1 + 0.6)}]
-ring out_pmos n VDD $ox0 $pbase_out $out_right [expr {$shelf + 0.6}]
+set gap 1.0
+ring out_pmos n VDD $ox0 $pbase_out [expr {$x1 + 0.6}] [expr {$shelf + 0.6}]
+
+# second-stage loads above the second pair
+set ry [expr {$pbase_out + 10.0}]
+set rx [expr {$cx0 + 1.8}]
+foreach name {load2_dummy1 load2_n load2_p load2_dummy2} bottom {VDD mid_n mid_p VDD} {
+    resistor $name 1.41 14.5 $rx $ry VDD $bottom
+    set rx [expr {$rx + 3.6}]
+}
+
+# first-stage loads under the first pair, kickback capacitors under the tails
+set ry -9.0
+set rx [expr {$cx0 + 3.0}]
+foreach name {load1_dummy1 load1_n load1_p load1_dummy2} top {VDD pre_n pre_p VDD} {
+    resistor $name 1.41 8 $rx $ry $top VDD
+    set rx [expr {$rx + 3.6}]
+}
+capacitor mim_kick_n 5.5 [expr {$rx + 8.0}] -7.0 THR pre_n
+capacitor mim_kick_p 5.5 [expr {$rx + 22.0}] -7.0 IN pre_p
 
 # wiring, one trunk or drop a line
-# The coordinates were picked once by a throwaway search over the track list for free metal3 and
-# metal4 paths. That search is not part of the project, so these lines are edited here directly.
+# The tiamp's coordinates were picked once by a throwaway search over the track list for free metal3
+# and metal4 paths, and the comparator's by hand. Either way the lines are edited here directly, and
+# the spacing check stops the build on a clash. A trunk must come before the drops that land on it.
 drop kick_n 30.180 76.000 71.825
 drop kick_n 39.460 110.950 76.000
 trunk kick_n 61.500 45.150 75.450
 drop kick_n 75.150 50.900 61.500
 drop kick_n 45.450 71.825 61.500
-drop diode_p 127.680 -13.200 -11.900
-trunk diode_p -10.000 132.750 135.200
-drop diode_p 134.900 -7.900 -10.000
-drop diode_p 133.050 -11.900 -10.000
-drop diode_p 136.200 34.650 -7.900
-drop diode_n 129.260 -13.200 -11.300
-trunk diode_n 11.500 131.950 138.150
-drop diode_n 137.850 34.650 11.500
-drop diode_n 132.250 -11.300 11.500
 drop VSS 60.500 1.550 0.000
 drop VSS 77.005 -2.150 0.000
 drop VSS 86.905 -2.150 0.000
@@ -637,15 +637,6 @@ drop VSS 86.905 -25.850 -2.150
 trunk VSS 0.000 120.150 123.150
 drop VSS 122.850 0.000 0.000
 drop VSS 120.450 0.000 0.000
-drop VSS 149.000 1.550 0.000
-drop VSS 148.250 13.600 1.550
-drop VSS 148.250 26.000 13.600
-drop VSS 142.180 38.550 26.000
-drop VSS 137.080 -19.250 0.000
-drop VSS 132.820 -21.350 -19.250
-drop VSS 128.130 -27.350 -19.250
-drop VSS 128.130 -34.000 -27.350
-drop VSS 141.010 -32.600 -34.000
 drop VDD 64.460 105.700 104.300
 drop VDD 38.710 105.850 104.300
 drop VDD 46.020 105.850 104.300
@@ -659,28 +650,7 @@ drop VDD 86.710 85.550 84.000
 drop VDD 100.260 85.550 84.000
 drop VDD 76.000 -29.000 84.000
 trunk VDD 71.000 104.850 123.150
-drop VDD 122.850 58.400 71.000
 drop VDD 105.150 84.000 71.000
-drop VDD 124.075 42.700 58.400
-trunk VDD 58.500 125.200 127.150
-drop VDD 126.850 58.400 58.500
-drop VDD 125.500 58.400 58.500
-drop VDD 128.075 -7.100 58.400
-drop VDD 130.130 -16.300 -7.100
-drop VDD 130.130 -17.850 -16.300
-drop VDD 136.150 -16.300 -17.850
-drop VDD 140.840 -16.300 -17.850
-drop VDD 145.180 -16.300 -17.850
-drop VDD 149.320 -16.300 -17.850
-drop VDD 135.325 42.700 -7.100
-drop VDD 136.075 58.400 42.700
-drop VDD 141.075 42.700 -7.100
-drop VDD 141.075 68.400 42.700
-drop VDD 152.325 42.700 -7.100
-drop VDD 153.075 68.400 42.700
-drop VDD 131.325 58.400 -7.100
-drop VDD 145.075 68.400 -7.100
-drop VDD 149.825 68.400 -7.100
 drop tail_g 59.750 11.950 3.370
 drop tail_g 59.750 14.920 11.950
 drop tail_g 59.750 23.500 14.920
@@ -698,7 +668,6 @@ drop bias_p 41.000 103.500 93.950
 drop bias_p 53.250 108.950 103.500
 drop bias_p 46.770 110.250 103.500
 drop bias_p 46.020 111.550 110.250
-drop bias_p 59.730 114.250 103.500
 drop bias_p 31.680 69.550 93.950
 drop bias_p 63.410 55.290 93.950
 trunk bias_p 95.000 77.050 79.500
@@ -712,11 +681,8 @@ drop THR 70.000 51.650 56.000
 drop THR 47.050 60.750 56.000
 drop THR 69.050 105.850 56.000
 drop THR 58.230 112.950 56.000
-trunk THR 50.000 72.200 156.750
-drop THR 156.450 48.550 50.000
+trunk THR 50.000 72.200 121.500
 drop THR 72.500 51.650 50.000
-drop THR 129.630 13.500 50.000
-drop THR 129.630 1.100 13.500
 drop src_a1 80.305 -2.150 5.190
 drop src_a1 61.250 16.740 5.190
 drop src_a1 61.250 29.490 16.740
@@ -787,61 +753,11 @@ drop casc_p 129.860 94.650 95.950
 trunk casc_p 81.500 102.150 109.450
 drop casc_p 102.450 67.150 81.500
 drop casc_p 109.150 95.950 81.500
-drop pre_n 128.825 42.700 36.550
-drop pre_n 130.380 19.350 36.550
-drop pre_n 128.880 6.950 19.350
-trunk pre_n 42.500 138.850 168.100
-drop pre_n 167.800 48.550 42.500
-drop pre_n 139.150 36.550 42.500
-drop pre_p 132.075 42.700 35.950
-drop pre_p 127.130 23.900 35.950
-drop pre_p 127.130 11.500 23.900
-trunk pre_p 52.000 133.200 168.100
-drop pre_p 167.800 58.550 52.000
-drop pre_p 133.500 42.700 52.000
-drop sink 127.380 -26.050 -32.450
-trunk sink -23.000 129.150 131.600
-drop sink 131.300 -20.050 -23.000
-drop sink 129.450 -26.050 -23.000
-drop sink 132.050 -13.200 -20.050
-trunk sink -33.000 129.150 137.100
-drop sink 136.800 -33.200 -33.000
-drop sink 129.450 -32.450 -33.000
-drop swing 144.430 -13.900 -29.300
-drop swing 141.590 -13.200 -29.300
-trunk swing -31.000 133.800 136.300
-drop swing 134.100 -32.450 -31.000
-drop swing 136.000 -29.300 -31.000
-trunk swing -11.000 136.000 139.900
-drop swing 136.300 -9.200 -11.000
-drop swing 139.600 -13.200 -11.000
 drop FB 10.250 66.800 66.100
 drop FB 10.250 81.700 66.800
 drop FB 4.500 51.200 66.100
-drop casc_p_top 129.860 85.550 84.000
-drop casc_p_top 129.110 96.750 85.550
-trunk casc_p_top 43.500 124.700 132.400
-drop casc_p_top 125.000 -29.000 43.500
-drop casc_p_top 132.100 84.000 43.500
-drop IN 132.130 25.200 12.800
-trunk IN 1.500 96.150 123.950
-drop IN 96.450 -10.020 1.500
-drop IN 123.650 12.800 1.500
-trunk IN 51.000 134.250 156.750
-drop IN 156.450 58.550 51.000
-drop IN 134.550 25.200 51.000
-drop tail1 149.000 16.635 3.825
-trunk tail1 3.000 134.250 137.550
-drop tail1 134.550 2.400 3.000
-drop tail1 137.250 3.825 3.000
-drop tail1 130.380 14.800 2.400
-drop swing_b 139.940 -33.200 -28.700
-trunk swing_b -22.000 143.300 146.250
-drop swing_b 145.950 -15.200 -22.000
-drop swing_b 143.600 -28.700 -22.000
-trunk swing_b -13.000 145.650 148.550
-drop swing_b 148.250 -11.300 -13.000
-drop swing_b 145.950 -15.200 -13.000
+trunk IN -1.000 96.150 157.000
+drop IN 96.450 -10.020 -1.000
 drop catch_n 28.680 67.275 56.200
 trunk catch_n 57.500 45.950 60.200
 drop catch_n 59.900 58.930 57.500
@@ -874,22 +790,6 @@ trunk IB_TI 72.000 44.350 92.000
 drop IB_TI 91.700 67.150 72.000
 drop IB_TI 44.650 76.600 72.000
 drop IB_TI 93.460 64.250 67.150
-drop tail2 147.500 19.665 6.100
-drop tail2 138.750 27.550 19.665
-drop tail3 146.750 22.700 8.375
-trunk tail3 28.000 136.750 139.850
-drop tail3 137.050 32.875 28.000
-drop tail3 139.550 22.700 28.000
-drop IB_CMP 150.750 11.950 10.650
-drop IB_CMP 150.750 24.000 11.950
-drop mid_n 132.880 37.750 29.325
-trunk mid_n 40.000 138.050 144.150
-drop mid_n 143.850 42.700 40.000
-drop mid_n 138.350 37.750 40.000
-drop mid_p 133.630 37.150 31.100
-trunk mid_p 41.000 137.250 148.150
-drop mid_p 147.850 42.700 41.000
-drop mid_p 137.550 37.150 41.000
 drop VPK 11.250 81.100 65.500
 drop VBT 3.750 67.400 51.800
 drop mirror_s1 55.100 51.650 67.550
@@ -906,12 +806,99 @@ drop KICK_B 74.350 54.200 82.000
 trunk zero -1.000 0.200 90.750
 drop zero 0.500 -18.000 -1.000
 drop zero 90.450 -17.850 -1.000
-trunk DOUT -25.000 142.500 151.250
-drop DOUT 150.950 -16.300 -25.000
-drop DOUT 142.800 -33.200 -25.000
-trunk CLR -21.000 144.900 150.450
-drop CLR 150.150 -11.900 -21.000
-drop CLR 145.200 -29.900 -21.000
+
+
+# tiamp cascode bias, across the comparator
+trunk casc_p_top 43.500 124.700 132.400
+drop casc_p_top 125.000 -29.000 43.500
+drop casc_p_top 132.100 84.000 43.500
+drop casc_p_top 129.860 85.550 84.000
+drop casc_p_top 129.110 96.750 85.550
+
+# comparator
+drop VSS 170.000 0.000 37.900
+drop VSS 147.500 26.000 27.550
+drop VSS 155.300 26.000 28.000
+trunk VDD 61.000 121.700 152.300
+trunk VDD -16.000 121.700 137.000
+drop VDD 122.000 71.000 -16.000
+drop VDD 125.850 40.300 61.000
+drop VDD 128.100 58.500 61.000
+drop VDD 130.900 58.500 61.000
+drop VDD 135.300 40.300 61.000
+drop VDD 150.000 39.400 61.000
+drop VDD 156.500 39.400 46.750
+drop VDD 162.600 39.400 46.750
+drop VDD 165.900 39.400 46.750
+drop VDD 126.600 -16.000 -3.150
+drop VDD 129.300 -16.000 -14.850
+drop VDD 132.900 -16.000 -14.850
+drop VDD 136.500 -16.000 -3.150
+trunk THR 1.500 120.900 142.800
+drop THR 121.200 50.000 1.500
+drop THR 129.630 1.100 13.500
+drop THR 142.500 -7.000 1.500
+drop IN 124.000 -1.000 25.200
+drop IN 156.500 -7.000 -1.000
+trunk tail1 3.000 134.250 137.550
+drop tail1 134.550 2.400 3.000
+drop tail1 137.250 3.825 3.000
+drop tail1 130.380 14.800 2.400
+drop tail1 149.000 16.635 3.825
+trunk tail2 21.000 125.900 138.000
+drop tail2 147.500 19.665 6.100
+drop tail2 137.700 19.665 21.000
+drop tail2 126.200 21.000 28.700
+drop tail3 146.750 8.375 22.700
+drop tail3 138.800 22.700 28.700
+drop IB_CMP 150.750 10.650 24.000
+trunk pre_n -2.000 128.500 154.100
+drop pre_n 128.800 -3.150 27.400
+drop pre_n 153.800 -7.000 -2.000
+trunk pre_p -3.000 132.000 168.100
+drop pre_p 132.300 -3.150 37.100
+drop pre_p 167.800 -7.000 -3.000
+trunk mid_n 30.000 127.200 139.900
+drop mid_n 127.500 30.000 40.300
+drop mid_n 139.600 27.400 30.000
+trunk mid_p 36.500 131.200 138.500
+drop mid_p 131.500 35.800 40.300
+drop mid_p 138.200 36.500 37.100
+drop diode_p 140.700 32.250 45.350
+trunk diode_n 39.800 141.700 153.600
+drop diode_n 142.000 35.800 39.800
+drop diode_n 153.300 39.800 45.350
+trunk swing 35.000 148.200 159.300
+trunk swing 44.200 148.200 160.800
+drop swing 148.500 32.650 44.200
+drop swing 159.000 26.800 35.000
+drop swing 160.500 43.350 44.200
+trunk sink 36.000 146.700 156.700
+drop sink 147.000 30.100 36.000
+drop sink 156.400 27.400 36.000
+drop sink 154.700 36.000 44.050
+trunk swing_b 38.000 161.400 167.300
+drop swing_b 161.700 27.400 42.050
+drop swing_b 167.000 38.000 45.950
+trunk DOUT 37.000 166.500 168.900
+drop DOUT 166.800 27.400 37.000
+drop DOUT 168.600 37.000 40.950
+drop CLR 164.900 32.500 45.350
+trunk PD 49.000 78.550 157.900
+drop PD 78.850 49.000 54.800
+drop PD 157.600 30.700 49.000
+# CLR_B reaches no device since the stages run through a clear, so only its port label has metal
+wire metal2 CLR_B 169.500 29.800 171.500 30.200
+
+# tiamp output load bias
+trunk own_p 73.800 105.700 153.800
+drop own_p 106.000 67.150 73.800
+drop own_p 153.500 73.800 112.000
+drop VDD 152.000 100.000 61.000
+trunk load_g 117.000 60.200 130.600
+drop load_g 60.500 114.250 117.000
+drop load_g 117.600 112.000 117.000
+drop load_g 130.300 100.000 117.000
 
 # ports
 pin VDD metal2 52.840 84.000
@@ -921,14 +908,14 @@ pin IB_CMP metal2 148.965 10.650
 pin PD metal2 76.840 54.800
 pin KICK metal2 64.060 62.050
 pin KICK_B metal2 76.840 54.200
-pin CLR metal2 140.940 -29.900
-pin CLR_B metal2 140.860 -11.900
+pin CLR metal2 156.000 32.500
+pin CLR_B metal2 170.500 30.000
 pin IN metal2 95.100 -10.020
 pin VPK metal2 7.540 65.500
 pin VBT metal2 7.540 51.800
 pin FB metal2 7.540 66.100
 pin THR metal2 30.990 60.750
-pin DOUT metal2 143.380 -33.200
+pin DOUT metal2 164.000 27.400
 
 # flat copy for the gds, so that shared diffusion between fingers is one shape
 load core_draft

@@ -255,6 +255,21 @@ Comparator offset
    The comparator's first pair is now 160/0.25 (was 80/0.25), which gives 1.57 mV on the same samples, and
    the kickback capacitors doubled with it to 64 fF. The delay at ss rose from 1.66 to 1.91 ns.
 
+Comparator delay on the drawn core
+   The first drawn comparator gave 2.94 ns at ss (2.42 at tt, 2.02 at ff) against 1.91 ns on its
+   schematic. Its wiring put 58 fF on pre_n and pre_p, and the output stage sat 40 um below the second
+   pair. The comparator was redrawn with the second pair and the output stage's NMOS on the shelf next
+   to the first pair, the output stage's PMOS just above them, the first-stage loads under the first
+   pair and the kickback capacitors under the tails. That left about 25 fF on each of pre_n and pre_p
+   between the first pair's own drain and source columns, so the stages were also made faster: the
+   first stage now runs 360 uA into 2.2 kohm (was 240 uA into 3.2 kohm), the second 240 uA into
+   3.7 kohm (was 160 uA into 5.5 kohm), and the output stage carries twice its current, with its devices
+   doubled. The comparator's nominal current rises from 0.58 to 1.02 mA. The extracted core now gives
+   1.87 ns at tt, 2.31 ns at ss and 1.56 ns at ff (signoff run signoff/core.toml). The slicer's noise
+   bench gives 0.30 mV rms at ff on the extracted core (was 0.34 on the schematic). The comparator's
+   offset on the core_offset samples (30 at tt, schematic) rose from 1.46 to 1.50 mV sigma, since the
+   first stage's gain is lower.
+
 TIAMP tail ratio at ss
    The split tails of pair A sit 0.3 V above those of pair B at 300 mV swing, and at L = 4 they carried
    1.51 % more current at ss. Wider tails made it worse (1.69 % at W = 320), so the cause is channel-length

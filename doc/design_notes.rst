@@ -265,8 +265,9 @@ Comparator delay on the drawn core
    first stage now runs 360 uA into 2.2 kohm (was 240 uA into 3.2 kohm), the second 240 uA into
    3.7 kohm (was 160 uA into 5.5 kohm), and the output stage carries twice its current, with its devices
    doubled. The comparator's nominal current rises from 0.58 to 1.02 mA. The extracted core now gives
-   1.87 ns at tt, 2.31 ns at ss and 1.56 ns at ff (signoff run signoff/core.toml). The slicer's noise
-   bench gives 0.30 mV rms at ff on the extracted core (was 0.34 on the schematic). The comparator's
+   1.87 ns at tt, 2.31 ns at ss and 1.56 ns at ff (signoff run signoff/core.toml). With the extracted
+   core the slicer's noise bench gives 0.30 mV rms at ff (was 0.34 on the schematic), and the prbs bench
+   at tt gives no bit error and 1.21 mA of active current (was 0.86 mA). The comparator's
    offset on the core_offset samples (30 at tt, schematic) rose from 1.46 to 1.50 mV sigma, since the
    first stage's gain is lower.
 

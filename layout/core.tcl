@@ -450,8 +450,14 @@ set y [expr {$pbase + 0.6}]
 lassign [row catch_source p 10 1 [expr {$fold_right + 1.7 + $margin}] [above $y 10 0] [list VDD {*}[repeat {catch_p VDD} 5]] \
     [repeat {{bias_p t}} 10] {VDD catch_p} {bias_p} {}] xl yb x1 top
 set shelf $top
-lassign [row kick_tail p 12 0.5 [expr {$x1 + 1.7 + $margin}] [above $y 12 0] [list VDD {*}[repeat {tail_g VDD} 4]] \
-    [repeat {{kick_p t}} 8] {VDD tail_g} {kick_p} {}] xl yb x1 top
+# two fingers of the tail kick and six dummies, in the footprint of the earlier eight-finger kick; one
+# metal1 bar joins the dummies' gate ties, which would otherwise sit closer than metal1 spacing
+set kick_x0 [expr {$x1 + 1.7 + $margin}]
+set kick_yc [above $y 12 0]
+lassign [row kick_tail p 12 0.5 $kick_x0 $kick_yc [list VDD tail_g {*}[repeat VDD 7]] \
+    [list {kick_p t} {kick_p t} {*}[repeat {{= t}} 6]] {VDD tail_g} {kick_p} {}] xl yb x1 top
+set kick_pad [expr {$kick_yc + 6 + 0.32}]
+rect metal1 [expr {$kick_x0 + 2.5 * 0.79 - 0.115}] [expr {$kick_pad - 0.115}] [expr {$kick_x0 + 8 * 0.79 + 0.115}] [expr {$kick_pad + 0.115}]
 set shelf [expr {max($shelf, $top)}]
 set pmos_right [expr {$x1 + 0.6}]
 

@@ -77,7 +77,7 @@ XM25 mirror_s2 mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 
 * second stage
 XM26 OUT stage1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 60 uA, low output impedance above the loop
 XM27 OUT load_g VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 60 uA, short for a light bias_p
-XR5 stage1 zero VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 3.5k, zero near the crossover for margin at ff
+XR5 stage1 zero VSS sky130_fd_pr__res_high_po w=1.41 l=18 $ 5.2k, zero below the crossover for margin at ff with VDD at 1.62 V
 XC1 zero OUT sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF, sets the loop bandwidth and its noise
 XC2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, shunts first-stage noise and comparator kickback
 

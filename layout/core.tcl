@@ -513,7 +513,7 @@ resistor res_degen_dummy1 0.69 20 77.0 $res_y VSS VSS
 resistor res_degen_a 0.69 20 80.3 $res_y src_a1 src_a2
 resistor res_degen_b 0.69 20 83.6 $res_y src_b2 src_b1
 resistor res_degen_dummy2 0.69 20 86.9 $res_y VSS VSS
-resistor res_zero 1.41 12 91.0 -10.0 stage1 zero
+resistor res_zero 1.41 18 91.0 -13.0 stage1 zero
 resistor res_rest 1.41 4.34 95.1 -6.0 rest IN
 resistor res_cascode 0.35 15 98.5 -12.0 casc_n casc_n_low
 resistor res_top 0.35 45 100.0 -29.0 VDD casc_p_top 90
@@ -811,7 +811,7 @@ drop KICK_B 68.250 108.250 82.000
 drop KICK_B 74.350 54.200 82.000
 trunk zero -1.000 0.200 90.750
 drop zero 0.500 -18.000 -1.000
-drop zero 90.450 -17.850 -1.000
+drop zero 90.450 -23.850 -1.000
 
 
 # tiamp cascode bias, across the comparator

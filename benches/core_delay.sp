@@ -21,13 +21,13 @@ cload out 0 20f
 .control
 set wr_vecnames
 set wr_singlescale
-* coarse sweep, then a fine one around its trip, a third of the points of one fine sweep
-dc vin 0.86 0.94 0.5m
+* every dc point needs gmin stepping, so the sweeps are short: 2 mV steps, then 0.1 mV steps within 2 mV of the trip
+dc vin 0.86 0.94 2m
 let half = 0.5 * v(vdd)[0]
 meas dc coarse find v(in) when v(out)=$&half rise=1
-let low = coarse - 0.001
-let high = coarse + 0.001
-dc vin $&low $&high 0.02m
+let low = coarse - 0.002
+let high = coarse + 0.002
+dc vin $&low $&high 0.1m
 let in = v(in)
 let out = v(out)
 wrdata delay_dc.txt in out

@@ -136,8 +136,8 @@ so its limit is the specification's 2.5 ns, written in it. The planted fault
 tests/faults/quad_drain_on_wrong_fold.patch straps one drain column of the input quad to the wrong
 fold node, and LVS must fail on it.
 
-The figures below come from one run of `signoff run signoff/core.toml`, which ended SIGNOFF PASS. The
-delay is that of the extracted layout.
+The figures below come from `signoff run signoff/core.toml` in `make check` on commit 3362ae8, which
+ended SIGNOFF PASS. The delay is that of the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ delay is that of the extracted layout.
      - no error
      - met
    * - LVS
-     - unique match, 100 devices and 53 nets after merging
+     - unique match, 85 devices and 15 ports
      - met
    * - comparator delay at 10 mV overdrive, extracted
      - 1.87 ns at tt, 2.31 ns at ss, 1.56 ns at ff
@@ -165,4 +165,5 @@ own drain and source columns, 14 to 16 fF to mid_n and mid_p, 13 to 15 fF to dio
 12 to 24 fF to each net of the output stage.
 
 The slicer's configuration gives the core its layout key, so every slicer testbench simulates the
-extracted core, and cells/core.spice carries no estimated wire loads.
+extracted core, and cells/core.spice carries no estimated wire loads. The one exception is tiamp_dc,
+which reads the split-tail currents by device name and so holds the TIAMP and comparator schematics.

@@ -315,3 +315,28 @@ THR far off after READY at ss, 85 C
    kick of 240 uA (XM36 at 24/0.5) keeps THR within its settling, and acquisition at 300 mV is 324 to
    339 ns at ss 85 C and 196 to 281 ns at tt, ss, ff and the other crossings (copies of the prbs run;
    the rows ending in _slow_hot now hold it).
+
+TIAMP margin on the extracted core at ff with VDD at 1.62 V
+   With the drawn core in every slicer testbench the TIAMP's margin at ff with VDD at 1.62 V fell to
+   51.1 degrees at 85 C and 54.7 at -40 C (55 asked), against 55.2 and 58.3 on the schematic, since THR
+   carries about 0.3 pF of wiring. THR then swung by up to 0.35 V after READY, the swing reached the
+   comparator's bias line through its first pair, and start-up at ff, -40 C and 1.62 V took 141 ns. The
+   zero resistor XR5 is now 5.2 kohm (was 3.5 kohm), which gives 61.1 degrees at ff 85 C 1.62 V and 62 to
+   80 degrees elsewhere (tiamp_loop on copies of the extracted runs, then signoff sim), and start-up there
+   is back to 62.2 ns.
+
+Tail currents of the extracted core
+   The extracted core keeps its net names but not its device names, so tiamp_dc could no longer read
+   the split tails' currents and the tail_ratio row had no value. The testbench now holds the TIAMP and
+   comparator schematics, which makes tail_ratio a schematic figure.
+
+Delay testbenches on the extracted core
+   Every dc point of the delay testbenches needs gmin stepping, about 2 s a point with the extracted core,
+   so the trip's sweeps took 8 minutes a corner and CI ran 35 minutes. The sweeps now step 2 mV, then
+   0.1 mV within 2 mV of the trip, which moves the delay by under 0.01 ns and takes 3 minutes.
+
+Supply current with RST held after the comparator's speed-up
+   The faster comparator carries 1.02 mA where it carried 0.58 mA, and its stages run while CLR is high,
+   so with RST held the supply takes 1.95 mA at tt (2 mA asked) and 2.45 mA at ff. A ladder of twice the
+   resistance gave 1.74 and 2.16 mA, but after a supply ramp a 25 ns RST then left VBT too low at ss
+   (23 bit errors in the startup testbench), so the ladder is unchanged.

@@ -10,7 +10,7 @@ SIM_RUNS = build/signoff/slicer.sim.prbs/spec/prbs
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all stimuli layout layout-plot sim plot test signoff check crossings clean
+.PHONY: all stimuli layout layout-plot sim plot test signoff check results crossings clean
 
 all: stimuli layout
 
@@ -49,20 +49,34 @@ plot: stimuli
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
+# the configurations run side by side (the core's few runs beside the slicer's many), each into its own
+# log, which is printed whole once both have ended; each must end SIGNOFF PASS or SIGNOFF OPEN
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: stimuli layout
 	@mkdir -p build
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; \
-		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config | tee build/signoff.log; \
-		tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
-	done
+	@pids=""; for config in $(CONFIGS); do \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	status=0; for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		echo "signoff run $$config"; cat $$log; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
+	done; \
+	exit $$status
 
 check: test signoff
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 
+# the README's results table, typed out from the tables of the last make check
+results: $(PYTHON)
+	$(PYTHON) -m report.table signoff/pending signoff/slicer.toml build/signoff/slicer signoff/core.toml build/signoff/core
+
 # each block's shortest bench once at every crossing (bias: startup; detectors: det_loop; TIAMP: tiamp_dc,
 # tiamp_loop; comparator: delay; clear ladder: reset; the whole slicer: prbs), outside CI. --at pins supply and
-# temperature, so that the crossing rows' own sweeps do not multiply the runs. doc/crossings.rst keeps the results.
+# temperature, so that the crossing rows' own sweeps do not multiply the runs. The document Crossings keeps the results.
 CROSSING_BENCHES = startup det_loop tiamp_dc tiamp_loop delay reset prbs
 CROSSINGS = ss:1.62:85 ff:1.62:-40 ff:1.62:85 tt:1.62:27 tt:1.98:27 ss_passives_low:1.62:-40 ff_passives_high:1.98:85
 

@@ -323,7 +323,8 @@ TIAMP margin on the extracted core at ff with VDD at 1.62 V
    comparator's bias line through its first pair, and start-up at ff, -40 C and 1.62 V took 141 ns. The
    zero resistor XR5 is now 5.2 kohm (was 3.5 kohm), which gives 61.1 degrees at ff 85 C 1.62 V and 62 to
    80 degrees elsewhere (tiamp_loop on copies of the extracted runs, then signoff sim), and start-up there
-   is back to 62.2 ns.
+   is back to 62.2 ns. The larger resistor adds its noise: the noise testbench gives 0.335 mV rms at ff
+   (0.30 before), within the 0.5 mV row but over the 0.3 mV stretch goal (make check on commit c4d1fa0).
 
 Tail currents of the extracted core
    The extracted core keeps its net names but not its device names, so tiamp_dc could no longer read
@@ -340,3 +341,12 @@ Supply current with RST held after the comparator's speed-up
    so with RST held the supply takes 1.95 mA at tt (2 mA asked) and 2.45 mA at ff. A ladder of twice the
    resistance gave 1.74 and 2.16 mA, but after a supply ramp a 25 ns RST then left VBT too low at ss
    (23 bit errors in the startup testbench), so the ladder is unchanged.
+
+Time of make check on the extracted core
+   The whole make check on commit c4d1fa0 took 31 min 55 s on 8 cores, over the 30 minutes that CI
+   aims at: 4 minutes for signoff/core.toml, then 28 minutes for signoff/slicer.toml. The noise
+   testbench found the trip with a dc sweep of 301 points, each needing gmin stepping on the extracted
+   core, which took 224 to 595 s a corner. It now steps 2 mV, then 0.1 mV within 2 mV of the trip, as
+   the delay testbenches do: 77 s at tt, with 0.298 mV rms against 0.297 (signoff sim of the noise
+   testbench at tt). The two configurations now run side by side, so that the core's three delay runs
+   share the cores with the slicer's runs instead of going first.

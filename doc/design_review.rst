@@ -144,16 +144,18 @@ then simulated where the design allowed, and the result is in the last column.
      - serious
      - det_loop sweeps the follower current (bleed plus 0 to 10 uA) and reports the lowest margin; each
        hold has 2 kohm in series with its 2 pF for a zero
-     - rows peak_pm and bottom_pm (lowest margins 60.7 degrees at ss and 47.1 degrees at ff); at ff,
-       85 C and 1.62 V rows peak_pm_fast_low_supply (89.3) and bottom_pm_fast_low_supply (43.8,
-       pending)
+     - rows peak_pm and bottom_pm (lowest margins 60.2 degrees at ss and 46.6 degrees at ff, make
+       check on commit c4d1fa0); at ff and 1.62 V rows peak_pm_fast_low_supply (88.3) and
+       bottom_pm_fast_low_supply (43.5 at 85 C, pending)
    * - 19
      - Noise and comparator delay were to be signed off on the schematic, and no configuration of kind
        analog would check the drawn core, although the specification asks for extracted figures.
      - serious
      - a configuration of kind analog for the drawn core, with DRC, LVS and the noise, delay and
        tiamp_loop benches on the extracted netlist
-     - none yet: the core is not drawn (pending item core_layout)
+     - signoff/core.toml (kind analog): DRC, LVS and row cmp_delay on the extracted core; every bench
+       of signoff/slicer.toml simulates the extracted core (rows noise, tiamp_pm and the rest), and the
+       fault quad_drain_on_wrong_fold is caught by LVS
    * - 20
      - On a 10 us supply ramp READY ends the clear at partial VDD, the ladder's levels scale with it, VBT
        is left below the bottom and every bit reads 1 for microseconds; start_ns passed because READY
@@ -172,8 +174,10 @@ then simulated where the design allowed, and the result is in the last column.
        output currents. The bottom detector's loop has 43.8 degrees, under 45, and three attempts
        traded it against end-of-attack overshoot.
      - rows tiamp_pm_fast_low_supply, slice_fast_low_supply, peak_pm_fast_low_supply and
-       startup_fast_low_supply (met), bottom_pm_fast_low_supply (pending); slow and cold, and passives
-       against transistors, are not run yet (pending item crossings)
+       startup_fast_low_supply (met), bottom_pm_fast_low_supply (pending); the other crossings and the
+       passives against the transistors in make crossings (Crossings, Results; run on the schematic
+       core) and, for ss at 85 C and tt at both supply ends, the rows ending in _slow_hot and
+       _typical_range
 
 Review of the first cut
 -----------------------

@@ -1,0 +1,145 @@
+"""Types out the README's results table from the tables that signoff run writes (build/signoff/NAME/spec/table.md).
+
+python -m report.table PENDING CONFIG RUN [CONFIG RUN ...]
+
+Each CONFIG is a signoff configuration and RUN the folder of its run. A row's name comes from its about text,
+its status from the run's table and from the pending list, and its source from the run's cells: benches of a
+configuration whose core has a layout simulate the extracted core, except the benches named in SCHEMATIC,
+which hold the schematics of the core's blocks themselves.
+"""
+
+import sys
+import tomllib
+from pathlib import Path
+
+HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+# benches that include cells/tiamp.spice and cells/comparator.spice themselves, to read inner currents
+SCHEMATIC = {"tiamp_dc"}
+
+
+class TableError(Exception):
+    pass
+
+
+def specs(config):
+    """The [[spec]] rows of a configuration and of the file it includes, with its kind and whether a cell is drawn."""
+    path = Path(config)
+    if not path.is_file():
+        raise TableError(f"{config}: no such configuration")
+    data = tomllib.loads(path.read_text())
+    rows = []
+    kind = data.get("kind")
+    if "include" in data:
+        # as in signoff, the included file is named from the project's top folder, where this runs
+        include = Path(data["include"])
+        if not include.is_file():
+            raise TableError(f"{config}: included file {include} is missing")
+        included = tomllib.loads(include.read_text())
+        rows += included.get("spec", [])
+        kind = kind or included.get("kind")
+    rows += data.get("spec", [])
+    drawn = any("layout" in cell for cell in data.get("cell", []))
+    return rows, kind, drawn
+
+
+def pending(path):
+    """Keys of the pending list."""
+    if not Path(path).is_file():
+        raise TableError(f"{path}: no pending list")
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0])
+    return keys
+
+
+def parse(path):
+    """The rows of a run's table.md as dictionaries keyed by HEADER."""
+    if not Path(path).is_file():
+        raise TableError(f"{path}: no table")
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or cells(lines[0]) != HEADER or set(lines[1].replace("|", "")) != {"-"}:
+        raise TableError(f"{path}: not a signoff table")
+    rows = []
+    for line in lines[2:]:
+        row = cells(line)
+        if len(row) != len(HEADER):
+            raise TableError(f"{path}: {line!r} has {len(row)} cells, not {len(HEADER)}")
+        rows.append(dict(zip(HEADER, row)))
+    return rows
+
+
+def cells(line):
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def status(row, key, keys):
+    text = row["Status"]
+    if text.startswith("met"):
+        return "met"
+    if "(stretch)" in text:
+        return "missed (stretch, gates nothing)"
+    if key in keys:
+        return "pending" if text.startswith("missed") else "pending (not built)"
+    if text.startswith(("missed", "not measured")):
+        return "missed"
+    raise TableError(f"{key}: status {text!r} not understood")
+
+
+def source(spec, kind, drawn, measured):
+    if not measured:
+        return "-"
+    bench = spec["figure"].split(".")[0]
+    if kind == "analog":
+        return "extracted layout"
+    if drawn and bench not in SCHEMATIC:
+        return "schematic, core extracted"
+    return "schematic"
+
+
+def rows(pending_path, pairs):
+    """Markdown lines of the results table for (config, run folder) pairs."""
+    keys = pending(pending_path)
+    out = ["| Row | What | Limit | Worst | Where | Status | From |", "|---|---|---|---|---|---|---|"]
+    for config, run in pairs:
+        spec_rows, kind, drawn = specs(config)
+        name = Path(config).stem
+        by_about = {}
+        for spec in spec_rows:
+            if "about" not in spec:
+                raise TableError(f"{config}: row {spec['name']} has no about text")
+            by_about[spec["about"]] = spec
+        table = parse(Path(run) / "spec" / "table.md")
+        for row in table:
+            spec = by_about.get(row["Row"])
+            if spec is None:
+                raise TableError(f"{run}: row {row['Row']!r} is in no [[spec]] of {config}")
+            key = f"{name}:spec:{spec['name']}"
+            measured = row["Worst"] != ""
+            worst = f"{row['Worst']} {row['Unit']}".strip() if measured else "none"
+            label = spec["name"] if kind != "analog" else f"{spec['name']} ({name})"
+            out.append(f"| {label} | {row['Row']} | {row['Limit']} | {worst} | {row['Where'] or '-'} | "
+                       f"{status(row, key, keys)} | {source(spec, kind, drawn, measured)} |")
+        missing = {spec["name"] for spec in spec_rows} - {by_about[row["Row"]]["name"] for row in table}
+        if missing:
+            raise TableError(f"{run}: no figure line for {', '.join(sorted(missing))}")
+    return out
+
+
+def main(argv):
+    if len(argv) < 3 or len(argv) % 2 == 0:
+        print(__doc__, file=sys.stderr)
+        return 2
+    pairs = list(zip(argv[1::2], argv[2::2]))
+    try:
+        print("\n".join(rows(argv[0], pairs)))
+    except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"report.table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -20,51 +20,108 @@ it. A self-biased bias cell feeds every block and raises READY once its currents
 
 ## Results
 
-Every figure below is from the schematic: transistor-level SPICE of every block with junction areas
-and estimated wire loads, simulated in ngspice. None is from an extracted layout (the run predates the
-drawn core) or from the model (not built yet). All come from one run, `signoff run signoff/slicer.toml` of
-2026-12-24 on the cells of commit 2a75a06, copied from the table that run wrote
-(build/signoff/slicer/spec/table.md). The locked rows come first; rows marked (project) are the
-project's own, from the design reviews. Where is the case that gave the worst figure. The .ci/run on a
-clean clone of commit 8e2cbfc gave the same figures and ended SIGNOFF OPEN: every row that failed is in
-signoff/pending with its reason and its attempts.
+The figures below come from one run, `make check` on commit c4d1fa0 (2026-12-25, 31 min 55 s on 8
+cores), whose two signoff runs ended SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for
+signoff/slicer.toml, because signoff/pending then lacked rows that failed; the list now holds every
+one. The table was typed out by `make results` (report/table.py) from the tables that run wrote
+(build/signoff/slicer/spec/table.md and build/signoff/core/spec/table.md). From says what was
+simulated: "schematic, core extracted" is transistor-level SPICE of the bias cell, the detectors and
+the clear gates with junction areas and estimated wire loads, around the netlist extracted from the
+drawn threshold core (TIAMP and comparator); "schematic" is a bench that holds the core's own
+schematics (tiamp_dc, which reads the split tails' currents); "extracted layout" is the core alone in
+signoff/core.toml. No figure is from the model, which is not built yet. The locked rows come first
+(slice_tt to logic_routing), then the project's own rows from the design reviews; rows ending in
+_fast_low_supply, _typical_range and _slow_hot hold the crossings of supply and temperature inside the
+specified range that no corner reaches. Where is the case that gave the worst figure.
 
 | Row | What | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|---|
-| slice_tt | PRBS7 bit errors after 400 ns, typical corner | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic |
-| slice | PRBS7 bit errors after 400 ns | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic |
-| noise | input-referred noise at the trip point, 1 kHz to 500 MHz (.noise estimate) | at most 0.5 | 0.33672 mV rms | ff | met | schematic |
-| noise_stretch | input-referred noise, stretch goal | at most 0.3 | 0.33672 mV rms | ff | missed (stretch goal, gates nothing) | schematic |
-| thr_err_40 | systematic threshold error during PRBS7, 40 mV swing | at most 2 | 0.65265 mV | tt polarity=1 swing=0.04 | met | schematic |
-| thr_err_300 | systematic threshold error during PRBS7, 300 mV swing | at most 15 | 4.0667 mV | ff polarity=1 swing=0.3 | met | schematic |
-| offset_sigma | slicing offset sigma, detectors through comparator (mismatch) | at most 4 | 3.3229 mV | tt swing=0.04, sigma of 30 samples | met | schematic |
-| cmp_delay | comparator delay at 10 mV overdrive, worst edge | at most 2.5 | 1.6627 ns | ss | met | schematic |
-| acquisition | acquisition from release of power-down and reset | at most 400 | 1395.9 ns | ss polarity=1 swing=0.04 | pending | schematic |
-| pd_current | power-down supply current, fast corner, 85 C | at most 5 | 0.17324 uA | ff | met | schematic |
-| active_current | active supply current during PRBS7, typical corner | at most 2 | 0.85699 mA | tt polarity=-1 swing=0.3 | met | schematic |
-| tiamp_pm | TIAMP phase margin into the comparator | at least 55 | 62.151 deg | ff | met | schematic |
-| peak_pm | peak detector loop phase margin while tracking | at least 45 | 60.652 deg | ss | met | schematic |
-| bottom_pm | bottom detector loop phase margin while tracking | at least 45 | 47.079 deg | ff | met | schematic |
-| startup | bias start-up, from power-down release or supply ramp | at most 100 | 89.806 ns | ss | met | schematic |
-| model_agreement | model threshold error against the transistors | at most 2 | none | - | pending (model not built) | - |
-| burst_acquisition (project) | 40 mV burst after a 300 mV burst and a 25 ns RST (1) or a 10 ns PD pulse (2), or after PD with IN at 0 V (3) | at most 400 | 268.31 ns | tt sequence=2 | met | schematic |
-| burst_slice (project) | bit errors of that 40 mV burst after 400 ns | at most 0 | 0 | tt sequence=1 | met | schematic |
-| overshoot_40 (project) | end-of-attack overshoot of the worse hold, 40 mV swing | at most 2 | 5.0242 mV | tt polarity=1 swing=0.04 | pending | schematic |
-| overshoot_300 (project) | end-of-attack overshoot of the worse hold, 300 mV swing | at most 15 | 24.296 mV | ff polarity=1 swing=0.3 | pending | schematic |
-| peak_error_40 (project) | mean VPK less the input's peak, 40 mV swing | at most 2 | 8.7032 mV | ff polarity=1 swing=0.04 | pending | schematic |
-| bottom_error_40 (project) | mean VBT less the input's bottom, 40 mV swing | at most 2 | 8.9624 mV | ff polarity=-1 swing=0.04 | pending | schematic |
-| peak_error_300 (project) | mean VPK less the input's peak, 300 mV swing | at most 15 | 11.749 mV | ss polarity=-1 swing=0.3 | met | schematic |
-| bottom_error_300 (project) | mean VBT less the input's bottom, 300 mV swing | at most 15 | 17.425 mV | ss polarity=1 swing=0.3 | pending | schematic |
-| tail_ratio (project) | worst split-tail imbalance at 300 mV swing (side against side, pair against pair); 1.5 % across 10 kohm at 20 uA is 1.5 mV of pair offset, half the TIAMP's 3 mV share of thr_err_300 | at most 1.5 | 1.5087 % | ss | pending | schematic |
-| bottom_tail_vsd (project) | bottom OTA tail Vsd with VBT at 0.88 V, enough to saturate a weak-inversion tail | at least 0.1 | 0.11424 V | ss | met | schematic |
-| clear_time (project) | CLR held after PD falls, whatever READY does | at least 25 | 55.26 ns | ff | met | schematic |
-| ramp_slice (project) | bit errors of a 40 mV burst from 400 ns after a 10 us VDD ramp, with no RST | at most 0 | 24 | tt | pending | schematic |
-| reset_slice (project) | bit errors of that burst from 400 ns after a 25 ns RST, once VDD is in range | at most 0 | 0 | tt | met | schematic |
-| tiamp_pm_fast_low_supply (project) | TIAMP phase margin at ff, 85 C, 1.62 V | at least 55 | 57.29 deg | ff vdd=1.62 | met | schematic |
-| slice_fast_low_supply (project) | PRBS7 bit errors after 400 ns at ff, 85 C, 1.62 V | at most 0 | 0 | ff polarity=1 swing=0.04 vdd=1.62 | met | schematic |
-| peak_pm_fast_low_supply (project) | peak detector loop margin, lowest over the follower currents, at ff, 85 C, 1.62 V | at least 45 | 89.258 deg | ff vdd=1.62 | met | schematic |
-| bottom_pm_fast_low_supply (project) | bottom detector loop margin, lowest over the follower currents, at ff, 85 C, 1.62 V | at least 45 | 43.817 deg | ff vdd=1.62 | pending | schematic |
-| startup_fast_low_supply (project) | bias start-up at ff, 85 C, 1.62 V | at most 100 | 85.277 ns | ff vdd=1.62 | met | schematic |
+| slice_tt | PRBS7 bit errors after 400 ns, typical corner | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
+| slice | PRBS7 bit errors after 400 ns | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
+| noise | input-referred noise at the trip point, 1 kHz to 500 MHz (.noise estimate) | at most 0.5 | 0.33505 mV rms | ff | met | schematic, core extracted |
+| noise_stretch | input-referred noise, stretch goal | at most 0.3 | 0.33505 mV rms | ff | missed (stretch, gates nothing) | schematic, core extracted |
+| thr_err_40 | systematic threshold error during PRBS7, 40 mV swing | at most 2 | 0.85929 mV | ss polarity=1 swing=0.04 | met | schematic, core extracted |
+| thr_err_300 | systematic threshold error during PRBS7, 300 mV swing | at most 15 | 3.9304 mV | ff polarity=1 swing=0.3 | met | schematic, core extracted |
+| offset_sigma | slicing offset sigma, detectors through comparator (mismatch) | at most 4 | 2.6223 mV | tt swing=0.04, sigma of 30 samples | met | schematic, core extracted |
+| cmp_delay | comparator delay at 10 mV overdrive, worst edge | at most 2.5 | 2.2501 ns | ss | met | schematic, core extracted |
+| acquisition | acquisition from release of power-down and reset | at most 400 | 1450 ns | ss polarity=-1 swing=0.04 | pending | schematic, core extracted |
+| pd_current | power-down supply current, fast corner, 85 C | at most 5 | 0.70329 uA | ff | met | schematic, core extracted |
+| active_current | active supply current during PRBS7, typical corner | at most 2 | 1.2067 mA | tt polarity=-1 swing=0.3 | met | schematic, core extracted |
+| tiamp_pm | TIAMP phase margin into the comparator | at least 55 | 66.871 deg | ff | met | schematic, core extracted |
+| peak_pm | peak detector loop phase margin while tracking | at least 45 | 60.228 deg | ss | met | schematic, core extracted |
+| bottom_pm | bottom detector loop phase margin while tracking | at least 45 | 46.588 deg | ff | met | schematic, core extracted |
+| startup | bias start-up, from power-down release or supply ramp | at most 100 | 85.255 ns | ss | met | schematic, core extracted |
+| model_agreement | model threshold error against the transistors | at most 2 | none | - | pending (not built) | - |
+| logic_bench | failed checks of the control logic's self-checking bench | at most 0 | none | - | pending (not built) | - |
+| logic_reset | outputs of the control logic still unknown after reset | at most 0 | none | - | pending (not built) | - |
+| logic_slack | worst slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | none | - | pending (not built) | - |
+| logic_routing | routing and design-rule violations of the routed control logic | at most 0 | none | - | pending (not built) | - |
+| burst_acquisition | 40 mV burst after a 300 mV burst and a 25 ns RST (1) or a 10 ns PD pulse (2), or after PD with IN at 0 V (3) | at most 400 | 1430 ns | ss sequence=2 | pending | schematic, core extracted |
+| burst_slice | bit errors of that 40 mV burst after 400 ns | at most 0 | 0 | tt sequence=1 | met | schematic, core extracted |
+| overshoot_40 | end-of-attack overshoot of the worse hold, 40 mV swing | at most 2 | 6.7381 mV | ff polarity=-1 swing=0.04 | pending | schematic, core extracted |
+| overshoot_300 | end-of-attack overshoot of the worse hold, 300 mV swing | at most 15 | 21.95 mV | ff polarity=1 swing=0.3 | pending | schematic, core extracted |
+| peak_error_40 | mean VPK less the input's peak, 40 mV swing | at most 2 | 8.7026 mV | ff polarity=1 swing=0.04 | pending | schematic, core extracted |
+| bottom_error_40 | mean VBT less the input's bottom, 40 mV swing | at most 2 | 8.9759 mV | ff polarity=-1 swing=0.04 | pending | schematic, core extracted |
+| peak_error_300 | mean VPK less the input's peak, 300 mV swing | at most 15 | 11.769 mV | ss polarity=-1 swing=0.3 | met | schematic, core extracted |
+| bottom_error_300 | mean VBT less the input's bottom, 300 mV swing | at most 15 | 17.253 mV | ss polarity=1 swing=0.3 | pending | schematic, core extracted |
+| thr_ripple_40 | THR's peak excursion after 400 ns, 40 mV swing; half the 2 mV band that acquisition holds THR to | at most 1 | 4.0802 mV | ss polarity=-1 swing=0.04 | pending | schematic, core extracted |
+| offset_slice | bit errors after 400 ns of every mismatch sample of the offset testbench | at most 0 | 0 | tt swing=0.04 sample 1 | met | schematic, core extracted |
+| tail_ratio | worst split-tail imbalance at 300 mV swing (side against side, pair against pair); 1.5 % across 10 kohm at 20 uA is 1.5 mV of pair offset, half the TIAMP's 3 mV share of thr_err_300 | at most 1.5 | 1.308 % | ss | met | schematic |
+| bottom_tail_vsd | bottom OTA tail Vsd with VBT at 0.88 V, enough to saturate a weak-inversion tail | at least 0.1 | 0.11424 V | ss | met | schematic, core extracted |
+| clear_time | CLR held after PD falls, whatever READY does | at least 25 | 57.29 ns | ff | met | schematic, core extracted |
+| ramp_slice | bit errors of a 40 mV burst from 400 ns after a 10 us VDD ramp, with no RST | at most 0 | 24 | tt | pending | schematic, core extracted |
+| reset_slice | bit errors of that burst from 400 ns after a 25 ns RST, once VDD is in range | at most 0 | 0 | tt | met | schematic, core extracted |
+| slice_fast_low_supply | PRBS7 bit errors after 400 ns, at ff, 1.62 V, -40 and 85 C | at most 0 | 0 | ff polarity=1 swing=0.04 temp=-40 vdd=1.62 | met | schematic, core extracted |
+| thr_err_40_fast_low_supply | systematic threshold error, 40 mV swing, at ff, 1.62 V, -40 and 85 C | at most 2 | 12.673 mV | ff polarity=1 swing=0.04 temp=-40 vdd=1.62 | pending | schematic, core extracted |
+| thr_err_300_fast_low_supply | systematic threshold error, 300 mV swing, at ff, 1.62 V, -40 and 85 C | at most 15 | 4.7735 mV | ff polarity=1 swing=0.3 temp=-40 vdd=1.62 | met | schematic, core extracted |
+| acquisition_fast_low_supply | acquisition from release of power-down and reset, at ff, 1.62 V, -40 and 85 C | at most 400 | 1272.7 ns | ff polarity=1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| thr_ripple_40_fast_low_supply | THR's peak excursion after 400 ns, 40 mV swing, at ff, 1.62 V, -40 and 85 C | at most 1 | 2.92 mV | ff polarity=-1 swing=0.04 temp=-40 vdd=1.62 | pending | schematic, core extracted |
+| peak_error_40_fast_low_supply | mean VPK less the input's peak, 40 mV swing, at ff, 1.62 V, -40 and 85 C | at most 2 | 4.235 mV | ff polarity=-1 swing=0.04 temp=-40 vdd=1.62 | pending | schematic, core extracted |
+| bottom_error_40_fast_low_supply | mean VBT less the input's bottom, 40 mV swing, at ff, 1.62 V, -40 and 85 C | at most 2 | 21.754 mV | ff polarity=1 swing=0.04 temp=-40 vdd=1.62 | pending | schematic, core extracted |
+| peak_error_300_fast_low_supply | mean VPK less the input's peak, 300 mV swing, at ff, 1.62 V, -40 and 85 C | at most 15 | 11.001 mV | ff polarity=-1 swing=0.3 temp=-40 vdd=1.62 | met | schematic, core extracted |
+| bottom_error_300_fast_low_supply | mean VBT less the input's bottom, 300 mV swing, at ff, 1.62 V, -40 and 85 C | at most 15 | 0.98545 mV | ff polarity=1 swing=0.3 temp=85 vdd=1.62 | met | schematic, core extracted |
+| overshoot_40_fast_low_supply | end-of-attack overshoot of the worse hold, 40 mV swing, at ff, 1.62 V, -40 and 85 C | at most 2 | 5.3455 mV | ff polarity=-1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| overshoot_300_fast_low_supply | end-of-attack overshoot of the worse hold, 300 mV swing, at ff, 1.62 V, -40 and 85 C | at most 15 | 22.713 mV | ff polarity=1 swing=0.3 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| tiamp_pm_fast_low_supply | TIAMP phase margin, at ff, 1.62 V, -40 and 85 C | at least 55 | 61.146 deg | ff temp=85 vdd=1.62 | met | schematic, core extracted |
+| peak_pm_fast_low_supply | peak detector loop margin, lowest over the follower currents, at ff, 1.62 V, -40 and 85 C | at least 45 | 88.275 deg | ff temp=-40 vdd=1.62 | met | schematic, core extracted |
+| bottom_pm_fast_low_supply | bottom detector loop margin, lowest over the follower currents, at ff, 1.62 V, -40 and 85 C | at least 45 | 43.479 deg | ff temp=85 vdd=1.62 | pending | schematic, core extracted |
+| bottom_tail_vsd_fast_low_supply | bottom OTA tail Vsd with VBT at 0.88 V, at ff, 1.62 V, -40 and 85 C | at least 0.1 | 0.2458 V | ff temp=-40 vdd=1.62 | met | schematic, core extracted |
+| startup_fast_low_supply | bias start-up, from power-down release or supply ramp, at ff, 1.62 V, -40 and 85 C | at most 100 | 72.484 ns | ff temp=85 vdd=1.62 | met | schematic, core extracted |
+| slice_typical_range | PRBS7 bit errors after 400 ns, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 0 | 0 | tt polarity=1 swing=0.04 temp=-40 vdd=1.62 | met | schematic, core extracted |
+| thr_err_40_typical_range | systematic threshold error, 40 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 2 | 6.6552 mV | tt polarity=1 swing=0.04 temp=-40 vdd=1.62 | pending | schematic, core extracted |
+| thr_err_300_typical_range | systematic threshold error, 300 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 15 | 5.4797 mV | tt polarity=1 swing=0.3 temp=27 vdd=1.98 | met | schematic, core extracted |
+| acquisition_typical_range | acquisition from release of power-down and reset, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 400 | 1363.7 ns | tt polarity=1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| thr_ripple_40_typical_range | THR's peak excursion after 400 ns, 40 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 1 | 2.9833 mV | tt polarity=-1 swing=0.04 temp=-40 vdd=1.62 | pending | schematic, core extracted |
+| peak_error_40_typical_range | mean VPK less the input's peak, 40 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 2 | 5.5493 mV | tt polarity=1 swing=0.04 temp=27 vdd=1.98 | pending | schematic, core extracted |
+| bottom_error_40_typical_range | mean VBT less the input's bottom, 40 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 2 | 8.7071 mV | tt polarity=1 swing=0.04 temp=-40 vdd=1.62 | pending | schematic, core extracted |
+| peak_error_300_typical_range | mean VPK less the input's peak, 300 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 15 | 10.377 mV | tt polarity=-1 swing=0.3 temp=-40 vdd=1.62 | met | schematic, core extracted |
+| bottom_error_300_typical_range | mean VBT less the input's bottom, 300 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 15 | 9.7989 mV | tt polarity=1 swing=0.3 temp=-40 vdd=1.98 | met | schematic, core extracted |
+| overshoot_40_typical_range | end-of-attack overshoot of the worse hold, 40 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 2 | 6.6806 mV | tt polarity=1 swing=0.04 temp=27 vdd=1.62 | pending | schematic, core extracted |
+| overshoot_300_typical_range | end-of-attack overshoot of the worse hold, 300 mV swing, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 15 | 6.3632 mV | tt polarity=1 swing=0.3 temp=27 vdd=1.98 | met | schematic, core extracted |
+| tiamp_pm_typical_range | TIAMP phase margin, at tt, 1.62 and 1.98 V, -40 and 27 C | at least 55 | 69.653 deg | tt temp=27 vdd=1.62 | met | schematic, core extracted |
+| peak_pm_typical_range | peak detector loop margin, lowest over the follower currents, at tt, 1.62 and 1.98 V, -40 and 27 C | at least 45 | 73.627 deg | tt temp=-40 vdd=1.98 | met | schematic, core extracted |
+| bottom_pm_typical_range | bottom detector loop margin, lowest over the follower currents, at tt, 1.62 and 1.98 V, -40 and 27 C | at least 45 | 45.696 deg | tt temp=27 vdd=1.62 | met | schematic, core extracted |
+| bottom_tail_vsd_typical_range | bottom OTA tail Vsd with VBT at 0.88 V, at tt, 1.62 and 1.98 V, -40 and 27 C | at least 0.1 | 0.17855 V | tt temp=-40 vdd=1.62 | met | schematic, core extracted |
+| startup_typical_range | bias start-up, from power-down release or supply ramp, at tt, 1.62 and 1.98 V, -40 and 27 C | at most 100 | 78.154 ns | tt temp=27 vdd=1.62 | met | schematic, core extracted |
+| slice_slow_hot | PRBS7 bit errors after 400 ns, at ss, 1.62 V, 85 C | at most 0 | 0 | ss polarity=1 swing=0.04 temp=85 vdd=1.62 | met | schematic, core extracted |
+| thr_err_40_slow_hot | systematic threshold error, 40 mV swing, at ss, 1.62 V, 85 C | at most 2 | 1.4318 mV | ss polarity=1 swing=0.04 temp=85 vdd=1.62 | met | schematic, core extracted |
+| thr_err_300_slow_hot | systematic threshold error, 300 mV swing, at ss, 1.62 V, 85 C | at most 15 | 4.0091 mV | ss polarity=1 swing=0.3 temp=85 vdd=1.62 | met | schematic, core extracted |
+| acquisition_slow_hot | acquisition from release of power-down and reset, at ss, 1.62 V, 85 C | at most 400 | 1397.6 ns | ss polarity=1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| thr_ripple_40_slow_hot | THR's peak excursion after 400 ns, 40 mV swing, at ss, 1.62 V, 85 C | at most 1 | 3.4412 mV | ss polarity=-1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| peak_error_40_slow_hot | mean VPK less the input's peak, 40 mV swing, at ss, 1.62 V, 85 C | at most 2 | 1.1981 mV | ss polarity=-1 swing=0.04 temp=85 vdd=1.62 | met | schematic, core extracted |
+| bottom_error_40_slow_hot | mean VBT less the input's bottom, 40 mV swing, at ss, 1.62 V, 85 C | at most 2 | 2.2275 mV | ss polarity=1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| peak_error_300_slow_hot | mean VPK less the input's peak, 300 mV swing, at ss, 1.62 V, 85 C | at most 15 | 4.6964 mV | ss polarity=1 swing=0.3 temp=85 vdd=1.62 | met | schematic, core extracted |
+| bottom_error_300_slow_hot | mean VBT less the input's bottom, 300 mV swing, at ss, 1.62 V, 85 C | at most 15 | 11.189 mV | ss polarity=1 swing=0.3 temp=85 vdd=1.62 | met | schematic, core extracted |
+| overshoot_40_slow_hot | end-of-attack overshoot of the worse hold, 40 mV swing, at ss, 1.62 V, 85 C | at most 2 | 8.772 mV | ss polarity=1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| overshoot_300_slow_hot | end-of-attack overshoot of the worse hold, 300 mV swing, at ss, 1.62 V, 85 C | at most 15 | 8.8069 mV | ss polarity=1 swing=0.3 temp=85 vdd=1.62 | met | schematic, core extracted |
+| tiamp_pm_slow_hot | TIAMP phase margin, at ss, 1.62 V, 85 C | at least 55 | 73.23 deg | ss temp=85 vdd=1.62 | met | schematic, core extracted |
+| peak_pm_slow_hot | peak detector loop margin, lowest over the follower currents, at ss, 1.62 V, 85 C | at least 45 | 72.141 deg | ss temp=85 vdd=1.62 | met | schematic, core extracted |
+| bottom_pm_slow_hot | bottom detector loop margin, lowest over the follower currents, at ss, 1.62 V, 85 C | at least 45 | 48.704 deg | ss temp=85 vdd=1.62 | met | schematic, core extracted |
+| bottom_tail_vsd_slow_hot | bottom OTA tail Vsd with VBT at 0.88 V, at ss, 1.62 V, 85 C | at least 0.1 | 0.29232 V | ss temp=85 vdd=1.62 | met | schematic, core extracted |
+| startup_slow_hot | bias start-up, from power-down release or supply ramp, at ss, 1.62 V, 85 C | at most 100 | 98.811 ns | ss temp=85 | met | schematic, core extracted |
+| reset_current | supply current with RST held after power-down release, worse of IN at the common mode and at 0 V | at most 2 | 1.9548 mA | tt | met | schematic, core extracted |
+| reset_current_corners | supply current with RST held, printed at every corner; the limit binds at tt alone (row reset_current) | at most 2 | 2.452 mA | ff | missed (stretch, gates nothing) | schematic, core extracted |
+| cmp_delay (core) | comparator delay at 10 mV overdrive, worst edge, on the extracted core | at most 2.5 | 2.3097 ns | ss | met | extracted layout |
 
 Rows pending are not signed off. Only a last line of SIGNOFF PASS signs the macro off; SIGNOFF OPEN
 means that what failed is all on the pending list.
@@ -94,17 +151,23 @@ for the macro to be signed off. It also needs ngspice, Magic and netgen on PATH,
 $PDK_ROOT, and Python 3 with the packages in requirements.txt.
 
 ```
-make plot      # prbs testbench at tt, writes doc/prbs_tt.png (IN, THR, VPK, VBT and OUT)
-make layout    # the threshold core's GDS, build/layout/core.gds, from layout/core.tcl in Magic
+make plot         # prbs testbench at tt, writes doc/prbs_tt.png (IN, THR, VPK, VBT and OUT)
+make layout       # the threshold core's GDS, build/layout/core.gds, from layout/core.tcl in Magic
 make layout-plot  # doc/core_layout.png of that GDS, drawn by KLayout's Python module ($PYTHON_EXE)
-make check     # the pytest tests, the layout, then signoff run on each configuration in signoff/
+make crossings    # each block's shortest testbench at the supply, temperature and passives crossings
+make check        # the pytest tests, the layout, then signoff run on each configuration in signoff/
+make results      # the results table below, typed out from the tables of the last make check
 ```
 
-`make check` is the test command that CI runs (.ci/run installs the Python packages into build/venv
-first). It accepts SIGNOFF PASS or SIGNOFF OPEN and prints signoff/pending, the list of what is not met or
-not built yet. `make sim BENCH=noise CORNER=ss` runs one testbench at one corner while designing.
-A whole `make check` takes about 9 minutes on 8 cores (8 min 31 s in the .ci/run of 2026-12-24 on a clean
-clone of commit 8e2cbfc), under the 30 minutes that CI aims at.
+`make check` is the test command that CI runs; .ci/run calls it and nothing else. Every target that
+needs Python builds the environment build/venv from requirements.txt first, so `make plot` and
+`make check` work on a fresh clone. `make check` accepts SIGNOFF PASS or SIGNOFF OPEN and prints
+signoff/pending, the list of what is not met or not built yet. `make sim BENCH=noise CORNER=ss` runs
+one testbench at one corner while designing. `make crossings` runs outside CI; its
+table is in the document Crossings, in doc/. A whole `make check` took 31 min 55 s on 8 cores on commit
+c4d1fa0, over the 30 minutes that CI aims at, with the two configurations run one after the other; they
+now run side by side and the noise testbench sweeps fewer points (design notes, Time of make check on
+the extracted core).
 
 | Folder | Contents |
 |---|---|
@@ -113,5 +176,7 @@ clone of commit 8e2cbfc), under the 30 minutes that CI aims at.
 | measure | the testbenches' measurement scripts |
 | tests | pytest tests of the measurement scripts; tests/cases holds the inputs they use, tests/faults the planted faults |
 | layout | core.tcl, the Magic script that draws the threshold core, and plot.py, which pictures it |
+| crossings | the configuration and table script of `make crossings` |
+| report | table.py, which types the results table out of a signoff run's tables |
 | signoff | the configurations (slicer of kind models, core of kind analog), the locked limits and the pending list |
 | doc | design review, design notes, plots |

@@ -54,17 +54,15 @@ def test_missing_pending_list_fails(here):
         lines(here)
 
 
-def test_garbled_line_fails(here):
+@pytest.mark.parametrize("old, new, error", [
+    ("| 1450 | ns |", "| 1450 ns |", "has 7 cells"),
+    ("worst split-tail imbalance", "worst split tail imbalance", "in no \\[\\[spec\\]\\]"),
+    ("| Worst |", "| Best |", "not a signoff table"),
+])
+def test_garbled_table_fails(here, old, new, error):
     path = here / "run" / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| 1450 | ns |", "| 1450 ns |"))
-    with pytest.raises(table.TableError, match="has 7 cells"):
-        lines(here)
-
-
-def test_row_of_no_spec_fails(here):
-    path = here / "run" / "spec" / "table.md"
-    path.write_text(path.read_text().replace("worst split-tail imbalance", "worst split tail imbalance"))
-    with pytest.raises(table.TableError, match="in no \\[\\[spec\\]\\]"):
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(table.TableError, match=error):
         lines(here)
 
 
@@ -72,13 +70,6 @@ def test_spec_with_no_figure_line_fails(here):
     path = here / "run" / "spec" / "table.md"
     path.write_text("\n".join(line for line in path.read_text().splitlines() if "overshoot" not in line) + "\n")
     with pytest.raises(table.TableError, match="no figure line for overshoot_40"):
-        lines(here)
-
-
-def test_header_other_than_signoff_fails(here):
-    path = here / "run" / "spec" / "table.md"
-    path.write_text(path.read_text().replace("| Worst |", "| Best |"))
-    with pytest.raises(table.TableError, match="not a signoff table"):
         lines(here)
 
 

@@ -349,4 +349,5 @@ Time of make check on the extracted core
    core, which took 224 to 595 s a corner. It now steps 2 mV, then 0.1 mV within 2 mV of the trip, as
    the delay testbenches do: 77 s at tt, with 0.298 mV rms against 0.297 (signoff sim of the noise
    testbench at tt). The two configurations now run side by side, so that the core's three delay runs
-   share the cores with the slicer's runs instead of going first.
+   share the cores with the slicer's runs instead of going first. The .ci/run on a clean clone of
+   commit 6c754d9 then took 28 min 31 s, with every figure but the noise rows' unchanged.

@@ -20,26 +20,29 @@ it. A self-biased bias cell feeds every block and raises READY once its currents
 
 ## Results
 
-The figures below come from one run, `make check` on commit c4d1fa0 (2026-12-25, 31 min 55 s on 8
-cores), whose two signoff runs ended SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL for
-signoff/slicer.toml, because signoff/pending then lacked rows that failed; the list now holds every
-one. The table was typed out by `make results` (report/table.py) from the tables that run wrote
-(build/signoff/slicer/spec/table.md and build/signoff/core/spec/table.md). From says what was
-simulated: "schematic, core extracted" is transistor-level SPICE of the bias cell, the detectors and
-the clear gates with junction areas and estimated wire loads, around the netlist extracted from the
-drawn threshold core (TIAMP and comparator); "schematic" is a bench that holds the core's own
-schematics (tiamp_dc, which reads the split tails' currents); "extracted layout" is the core alone in
-signoff/core.toml. No figure is from the model, which is not built yet. The locked rows come first
-(slice_tt to logic_routing), then the project's own rows from the design reviews; rows ending in
-_fast_low_supply, _typical_range and _slow_hot hold the crossings of supply and temperature inside the
-specified range that no corner reaches. Where is the case that gave the worst figure.
+The figures below come from one run, the .ci/run of 2026-12-25 on a clean clone of commit 6c754d9 with
+an empty HOME (`make check`, 28 min 31 s on 8 cores), which ended SIGNOFF PASS for signoff/core.toml
+and SIGNOFF OPEN for signoff/slicer.toml: every row that misses is in signoff/pending with its reason
+and its attempts. The commit after it changes only this README and the design notes. The table was typed out by
+`make results` (report/table.py) from the tables that run wrote (build/signoff/slicer/spec/table.md
+and build/signoff/core/spec/table.md). Every figure but the noise rows' is the same as in `make check`
+on commit c4d1fa0, which signoff/pending cites; the noise testbench has since found its trip point in
+fewer dc steps (0.33498 against 0.33505 mV rms at ff). From says what was simulated: "schematic, core
+extracted" is transistor-level SPICE of the bias cell, the detectors and the clear gates with junction
+areas and estimated wire loads, around the netlist extracted from the drawn threshold core (TIAMP and
+comparator); "schematic" is a bench that holds the core's own schematics (tiamp_dc, which reads the
+split tails' currents); "extracted layout" is the core alone in signoff/core.toml. No figure is from
+the model, which is not built yet. The locked rows come first (slice_tt to logic_routing), then the
+project's own rows from the design reviews; rows ending in _fast_low_supply, _typical_range and
+_slow_hot hold the crossings of supply and temperature inside the specified range that no corner
+reaches. Where is the case that gave the worst figure.
 
 | Row | What | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|---|
 | slice_tt | PRBS7 bit errors after 400 ns, typical corner | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
 | slice | PRBS7 bit errors after 400 ns | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
-| noise | input-referred noise at the trip point, 1 kHz to 500 MHz (.noise estimate) | at most 0.5 | 0.33505 mV rms | ff | met | schematic, core extracted |
-| noise_stretch | input-referred noise, stretch goal | at most 0.3 | 0.33505 mV rms | ff | missed (stretch, gates nothing) | schematic, core extracted |
+| noise | input-referred noise at the trip point, 1 kHz to 500 MHz (.noise estimate) | at most 0.5 | 0.33498 mV rms | ff | met | schematic, core extracted |
+| noise_stretch | input-referred noise, stretch goal | at most 0.3 | 0.33498 mV rms | ff | missed (stretch, gates nothing) | schematic, core extracted |
 | thr_err_40 | systematic threshold error during PRBS7, 40 mV swing | at most 2 | 0.85929 mV | ss polarity=1 swing=0.04 | met | schematic, core extracted |
 | thr_err_300 | systematic threshold error during PRBS7, 300 mV swing | at most 15 | 3.9304 mV | ff polarity=1 swing=0.3 | met | schematic, core extracted |
 | offset_sigma | slicing offset sigma, detectors through comparator (mismatch) | at most 4 | 2.6223 mV | tt swing=0.04, sigma of 30 samples | met | schematic, core extracted |
@@ -164,10 +167,10 @@ needs Python builds the environment build/venv from requirements.txt first, so `
 `make check` work on a fresh clone. `make check` accepts SIGNOFF PASS or SIGNOFF OPEN and prints
 signoff/pending, the list of what is not met or not built yet. `make sim BENCH=noise CORNER=ss` runs
 one testbench at one corner while designing. `make crossings` runs outside CI; its
-table is in the document Crossings, in doc/. A whole `make check` took 31 min 55 s on 8 cores on commit
-c4d1fa0, over the 30 minutes that CI aims at, with the two configurations run one after the other; they
-now run side by side and the noise testbench sweeps fewer points (design notes, Time of make check on
-the extracted core).
+table is in the document Crossings, in doc/. A whole `make check` takes about 29 minutes on 8 cores (28 min 31 s in the .ci/run above),
+just under the 30 minutes that CI aims at; on commit c4d1fa0, with the two configurations run one after
+the other and the noise testbench sweeping 301 dc points, it took 31 min 55 s (design notes, Time of
+make check on the extracted core).
 
 | Folder | Contents |
 |---|---|

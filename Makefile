@@ -38,13 +38,15 @@ stimuli: benches/stimuli/prbs.inc
 benches/stimuli/prbs.inc: benches/make_stimuli.py measure/pattern.py measure/offset.py measure/bursts.py measure/startup.py | $(PYTHON)
 	$(PYTHON) benches/make_stimuli.py
 
-sim: stimuli
+sim: stimuli layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# signoff sim exits non-zero when a row is missed; the plot still needs the runs, and fails without them
-plot: stimuli
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) prbs --corner tt || true
-	$(PYTHON) -m measure.plot $(SIM_RUNS)/tt_polarity_1_swing_0.04/prbs.txt $(SIM_RUNS)/tt_polarity_1_swing_0.3/prbs.txt doc/prbs_tt.png
+# signoff sim exits non-zero when a row is missed; the plot still needs the runs, and fails without them.
+# --at pins the typical corner's own supply and temperature, so that the crossing rows add no runs (signoff then
+# names each run folder with them)
+plot: stimuli layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) prbs --corner tt --at vdd=1.8 --at temp=27 || true
+	$(PYTHON) -m measure.plot $(SIM_RUNS)/tt_polarity_1_swing_0.04_temp_27.0_vdd_1.8/prbs.txt $(SIM_RUNS)/tt_polarity_1_swing_0.3_temp_27.0_vdd_1.8/prbs.txt doc/prbs_tt.png
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q
@@ -72,7 +74,7 @@ check: test signoff
 
 # the README's results table, typed out from the tables of the last make check
 results: $(PYTHON)
-	$(PYTHON) -m report.table signoff/pending signoff/slicer.toml build/signoff/slicer signoff/core.toml build/signoff/core
+	$(PYTHON) -m report.table signoff/pending $(foreach config,$(CONFIGS),$(config) build/signoff/$(basename $(notdir $(config))))
 
 # each block's shortest bench once at every crossing (bias: startup; detectors: det_loop; TIAMP: tiamp_dc,
 # tiamp_loop; comparator: delay; clear ladder: reset; the whole slicer: prbs), outside CI. --at pins supply and
@@ -80,7 +82,7 @@ results: $(PYTHON)
 CROSSING_BENCHES = startup det_loop tiamp_dc tiamp_loop delay reset prbs
 CROSSINGS = ss:1.62:85 ff:1.62:-40 ff:1.62:85 tt:1.62:27 tt:1.98:27 ss_passives_low:1.62:-40 ff_passives_high:1.98:85
 
-crossings: stimuli
+crossings: stimuli layout
 	@mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 		IFS=: read -r corner vdd temp <<< "$$crossing"; \

@@ -17,17 +17,9 @@ cload out 0 20f
 .control
 set wr_vecnames
 set wr_singlescale
-* every dc point needs gmin stepping on the extracted core, so the sweeps are short: 2 mV steps, then 0.1 mV
-* steps within 2 mV of the trip
-dc vin 0.87 0.93 2m
-let half = 0.5 * v(vdd)[0]
-meas dc coarse find v(in) when v(dout)=$&half rise=1
-let low = coarse - 0.002
-let high = coarse + 0.002
-dc vin $&low $&high 0.1m
-let half = 0.5 * v(vdd)[0]
-meas dc trip find v(in) when v(dout)=$&half rise=1
-alter vin dc = $&trip
+set trip_node = dout
+.include benches/trip.inc
+alter vin dc = $&level
 noise v(xcore.xcomparator.pre_p, xcore.xcomparator.pre_n) vin dec 20 1k 500meg
 * the spectrum is the plot before the integrated noise, whatever the plots are numbered
 setplot previous

@@ -3,9 +3,9 @@
 python -m report.table PENDING CONFIG RUN [CONFIG RUN ...]
 
 Each CONFIG is a signoff configuration and RUN the folder of its run. A row's name comes from its about text,
-its status from the run's table and from the pending list, and its source from the run's cells: benches of a
-configuration whose core has a layout simulate the extracted core, except the benches named in SCHEMATIC,
-which hold the schematics of the core's blocks themselves.
+its status from the run's table and from the pending list, and its source from the configuration: the benches
+of a configuration with a drawn cell simulate that cell's extracted netlist, unless the bench's deck includes
+one of the drawn cell's schematic files itself.
 """
 
 import sys
@@ -13,8 +13,6 @@ import tomllib
 from pathlib import Path
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-# benches that include cells/tiamp.spice and cells/comparator.spice themselves, to read inner currents
-SCHEMATIC = {"tiamp_dc"}
 
 
 class TableError(Exception):
@@ -22,24 +20,44 @@ class TableError(Exception):
 
 
 def specs(config):
-    """The [[spec]] rows of a configuration and of the file it includes, with its kind and whether a cell is drawn."""
+    """The [[spec]] rows of a configuration and of the file it includes, its kind, and the benches that hold the
+    schematic of a drawn cell."""
     path = Path(config)
     if not path.is_file():
         raise TableError(f"{config}: no such configuration")
     data = tomllib.loads(path.read_text())
-    rows = []
-    kind = data.get("kind")
+    tables = [data]
     if "include" in data:
         # as in signoff, the included file is named from the project's top folder, where this runs
         include = Path(data["include"])
         if not include.is_file():
             raise TableError(f"{config}: included file {include} is missing")
-        included = tomllib.loads(include.read_text())
-        rows += included.get("spec", [])
-        kind = kind or included.get("kind")
-    rows += data.get("spec", [])
-    drawn = any("layout" in cell for cell in data.get("cell", []))
-    return rows, kind, drawn
+        tables.insert(0, tomllib.loads(include.read_text()))
+    rows = [spec for table in tables for spec in table.get("spec", [])]
+    kind = next((table["kind"] for table in tables if "kind" in table), None)
+    names, files = [], set()
+    for table in tables:
+        for cell in table.get("cell", []):
+            if "layout" in cell:
+                names.append(cell["name"])
+                files |= {cell["schematic"]} if isinstance(cell["schematic"], str) else set(cell["schematic"])
+    schematic = {bench["name"] for table in tables for bench in table.get("bench", [])
+                 if "deck" in bench and includes(Path(bench["deck"])) & files}
+    return rows, kind, names, schematic
+
+
+def includes(deck, seen=None):
+    """Every file that a deck includes, and the files that those include in turn."""
+    if not deck.is_file():
+        raise TableError(f"{deck}: no such deck")
+    seen = set() if seen is None else seen
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1] not in seen:
+            seen.add(words[1])
+            if Path(words[1]).is_file():
+                includes(Path(words[1]), seen)
+    return seen
 
 
 def pending(path):
@@ -88,14 +106,13 @@ def status(row, key, keys):
     raise TableError(f"{key}: status {text!r} not understood")
 
 
-def source(spec, kind, drawn, measured):
+def source(spec, kind, drawn, schematic, measured):
     if not measured:
         return "-"
-    bench = spec["figure"].split(".")[0]
     if kind == "analog":
         return "extracted layout"
-    if drawn and bench not in SCHEMATIC:
-        return "schematic, core extracted"
+    if drawn and spec["figure"].split(".")[0] not in schematic:
+        return f"schematic, {' and '.join(drawn)} extracted"
     return "schematic"
 
 
@@ -104,7 +121,7 @@ def rows(pending_path, pairs):
     keys = pending(pending_path)
     out = ["| Row | What | Limit | Worst | Where | Status | From |", "|---|---|---|---|---|---|---|"]
     for config, run in pairs:
-        spec_rows, kind, drawn = specs(config)
+        spec_rows, kind, drawn, schematic = specs(config)
         name = Path(config).stem
         by_about = {}
         for spec in spec_rows:
@@ -121,7 +138,7 @@ def rows(pending_path, pairs):
             worst = f"{row['Worst']} {row['Unit']}".strip() if measured else "none"
             label = spec["name"] if kind != "analog" else f"{spec['name']} ({name})"
             out.append(f"| {label} | {row['Row']} | {row['Limit']} | {worst} | {row['Where'] or '-'} | "
-                       f"{status(row, key, keys)} | {source(spec, kind, drawn, measured)} |")
+                       f"{status(row, key, keys)} | {source(spec, kind, drawn, schematic, measured)} |")
         missing = {spec["name"] for spec in spec_rows} - {by_about[row["Row"]]["name"] for row in table}
         if missing:
             raise TableError(f"{run}: no figure line for {', '.join(sorted(missing))}")

@@ -76,3 +76,14 @@ def test_spec_with_no_figure_line_fails(here):
 def test_command_exits_non_zero_on_a_bad_run(here, capsys):
     assert table.main(["pending", "mini.toml", "no_run"]) == 1
     assert "no table" in capsys.readouterr().err
+
+
+def test_schematic_only_where_the_deck_includes_a_drawn_cells_schematic(here):
+    (here / "schematics.inc").write_text("* now includes no schematic of the core\n")
+    assert lines(here)["tail_ratio"].endswith("| 1.308 % | ss | met | schematic, core extracted |")
+
+
+def test_missing_deck_fails(here):
+    (here / "tiamp_dc.sp").unlink()
+    with pytest.raises(table.TableError, match="no such deck"):
+        lines(here)

@@ -26,3 +26,15 @@ figure = "prbs.ovs_mv"
 max = 2
 unit = "mV"
 about = "end-of-attack overshoot, 40 mV swing"
+
+[[bench]]
+name = "prbs"
+deck = "prbs.sp"
+
+[[bench]]
+name = "tiamp_dc"
+deck = "tiamp_dc.sp"
+
+[[bench]]
+name = "noise"
+deck = "noise.sp"

@@ -1,0 +1,1 @@
+* held by prbs.sp in the tests of report.table

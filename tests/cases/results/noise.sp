@@ -1,0 +1,3 @@
+noise: a deck of the tests of report.table
+.include slicer.spice
+.end

@@ -126,6 +126,11 @@ reaches. Where is the case that gave the worst figure.
 | reset_current_corners | supply current with RST held, printed at every corner; the limit binds at tt alone (row reset_current) | at most 2 | 2.452 mA | ff | missed (stretch, gates nothing) | schematic, core extracted |
 | cmp_delay (core) | comparator delay at 10 mV overdrive, worst edge, on the extracted core | at most 2.5 | 2.3097 ns | ss | met | extracted layout |
 
+doc/prbs_tt.png shows the prbs testbench at tt (1.8 V, 27 C) at both swings, polarity 1, from `make
+plot` on a fresh clone of commit 2c20f84 (schematic, core extracted); its figures are those of the table.
+After 400 ns at 40 mV, THR stays within -2.1 and +3.2 mV of the 0.9 V midpoint (0.34 mV on average),
+VPK within 0.920 to 0.924 V and VBT within 0.876 to 0.881 V, and OUT follows IN with no bit error.
+
 Rows pending are not signed off. Only a last line of SIGNOFF PASS signs the macro off; SIGNOFF OPEN
 means that what failed is all on the pending list.
 

@@ -351,3 +351,13 @@ Time of make check on the extracted core
    testbench at tt). The two configurations now run side by side, so that the core's three delay runs
    share the cores with the slicer's runs instead of going first. The .ci/run on a clean clone of
    commit 6c754d9 then took 28 min 31 s, with every figure but the noise rows' unchanged.
+
+Runt pulse on OUT when the clear ends (open)
+   In the prbs testbench at tt with 40 mV swing and polarity 1 (the .ci/run on a clean clone of commit
+   e32a016), OUT rises to 1.27 V for about 0.4 ns at 89 ns, as CLR falls, although THR (0.994 V) is
+   100 mV above IN (0.887 V) then; at the same moment VBT jumps from 1.011 to 1.154 V and is back by
+   91 ns. The jump fits the charge of the bottom hold's clear switch at release, and the pulse the
+   comparator's output NOR being released by CLR before its stages have settled, but neither was
+   simulated apart, so the cause is not shown. No row counts the pulse, since bits are counted from
+   400 ns, but logic downstream could take it for an edge. It is not mended.
+

@@ -20,25 +20,27 @@ it. A self-biased bias cell feeds every block and raises READY once its currents
 
 ## Results
 
-The figures below come from one run, the .ci/run of 2026-12-25 on a clean clone of commit 6c754d9 with
-an empty HOME (`make check`, 28 min 31 s on 8 cores), which ended SIGNOFF PASS for signoff/core.toml
-and SIGNOFF OPEN for signoff/slicer.toml: every row that misses is in signoff/pending with its reason
-and its attempts. The commit after it changes only this README and the design notes. The table was typed out by
-`make results` (report/table.py) from the tables that run wrote (build/signoff/slicer/spec/table.md
-and build/signoff/core/spec/table.md). Every figure but the noise rows' is the same as in `make check`
-on commit c4d1fa0, which signoff/pending cites; the noise testbench has since found its trip point in
-fewer dc steps (0.33498 against 0.33505 mV rms at ff). From says what was simulated: "schematic, core
-extracted" is transistor-level SPICE of the bias cell, the detectors and the clear gates with junction
-areas and estimated wire loads, around the netlist extracted from the drawn threshold core (TIAMP and
-comparator); "schematic" is a bench that holds the core's own schematics (tiamp_dc, which reads the
-split tails' currents); "extracted layout" is the core alone in signoff/core.toml. No figure is from
-the model, which is not built yet. The locked rows come first (slice_tt to logic_routing), then the
+The figures below come from one run, the .ci/run of 2026-12-25 on a clean clone of commit e32a016 with
+an empty HOME and a copy of the shared folder beside it (`make check`, 28 min 14 s on 8 cores), which
+ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/slicer.toml: every row that misses
+is in signoff/pending with its reason and its attempts. The commit after it changes only this README
+and the design notes. The table was typed out by `make results` (report/table.py) from the tables that
+run wrote (build/signoff/core/spec/table.md and build/signoff/slicer/spec/table.md). Every figure but
+the noise rows' is the same as in `make check` on commit c4d1fa0, which signoff/pending cites; the
+noise testbench has since found its trip point in fewer dc steps (0.33498 against 0.33505 mV rms at ff).
+From says what was simulated: "extracted layout" is the threshold core alone in signoff/core.toml;
+"schematic, core extracted" is transistor-level SPICE of the bias cell, the detectors and the clear
+gates with junction areas and estimated wire loads, around the netlist extracted from the drawn
+threshold core (TIAMP and comparator); "schematic" is a testbench that holds the core's own schematics
+(tiamp_dc, which reads the split tails' currents). No figure is from the model, which is not built yet.
+The core's row comes first, then the slicer's locked rows (slice_tt to logic_routing), then the
 project's own rows from the design reviews; rows ending in _fast_low_supply, _typical_range and
 _slow_hot hold the crossings of supply and temperature inside the specified range that no corner
 reaches. Where is the case that gave the worst figure.
 
 | Row | What | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|---|
+| cmp_delay (core) | comparator delay at 10 mV overdrive, worst edge, on the extracted core | at most 2.5 | 2.3097 ns | ss | met | extracted layout |
 | slice_tt | PRBS7 bit errors after 400 ns, typical corner | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
 | slice | PRBS7 bit errors after 400 ns | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
 | noise | input-referred noise at the trip point, 1 kHz to 500 MHz (.noise estimate) | at most 0.5 | 0.33498 mV rms | ff | met | schematic, core extracted |
@@ -124,12 +126,13 @@ reaches. Where is the case that gave the worst figure.
 | startup_slow_hot | bias start-up, from power-down release or supply ramp, at ss, 1.62 V, 85 C | at most 100 | 98.811 ns | ss temp=85 | met | schematic, core extracted |
 | reset_current | supply current with RST held after power-down release, worse of IN at the common mode and at 0 V | at most 2 | 1.9548 mA | tt | met | schematic, core extracted |
 | reset_current_corners | supply current with RST held, printed at every corner; the limit binds at tt alone (row reset_current) | at most 2 | 2.452 mA | ff | missed (stretch, gates nothing) | schematic, core extracted |
-| cmp_delay (core) | comparator delay at 10 mV overdrive, worst edge, on the extracted core | at most 2.5 | 2.3097 ns | ss | met | extracted layout |
 
 doc/prbs_tt.png shows the prbs testbench at tt (1.8 V, 27 C) at both swings, polarity 1, from `make
-plot` on a fresh clone of commit 2c20f84 (schematic, core extracted); its figures are those of the table.
-After 400 ns at 40 mV, THR stays within -2.1 and +3.2 mV of the 0.9 V midpoint (0.34 mV on average),
-VPK within 0.920 to 0.924 V and VBT within 0.876 to 0.881 V, and OUT follows IN with no bit error.
+plot` on a fresh clone of commit e32a016 (schematic, core extracted); its figures are those of the
+table. After 400 ns at 40 mV, THR stays within -2.1 and +3.2 mV of the 0.9 V midpoint (0.34 mV on
+average), VPK within 0.920 to 0.924 V and VBT within 0.876 to 0.881 V, and OUT follows IN with no bit
+error. As CLR falls at 89 ns, VBT jumps by 0.14 V for 2 ns and OUT gives one runt pulse of 0.4 ns,
+which no row counts (design notes, Runt pulse on OUT when the clear ends).
 
 Rows pending are not signed off. Only a last line of SIGNOFF PASS signs the macro off; SIGNOFF OPEN
 means that what failed is all on the pending list.
@@ -172,7 +175,7 @@ needs Python builds the environment build/venv from requirements.txt first, so `
 `make check` work on a fresh clone. `make check` accepts SIGNOFF PASS or SIGNOFF OPEN and prints
 signoff/pending, the list of what is not met or not built yet. `make sim BENCH=noise CORNER=ss` runs
 one testbench at one corner while designing. `make crossings` runs outside CI; its
-table is in the document Crossings, in doc/. A whole `make check` takes about 29 minutes on 8 cores (28 min 31 s in the .ci/run above),
+table is in the document Crossings, in doc/. A whole `make check` takes about 29 minutes on 8 cores (28 min 14 s in the .ci/run above),
 just under the 30 minutes that CI aims at; on commit c4d1fa0, with the two configurations run one after
 the other and the noise testbench sweeping 301 dc points, it took 31 min 55 s (design notes, Time of
 make check on the extracted core).

@@ -4,7 +4,8 @@ offset: the slicer acquires on PRBS7, then a slow triangle crosses its threshold
 
 .param sw = {swing}
 .param vone = {0.9 + sw/2} vzero = {0.9 - sw/2}
-.param vlow = {0.9 - sw/4} vhigh = {0.9 + sw/4}
+* the triangle spans the whole eye, so that any slicing level that still slices is found
+.param vlow = {0.9 - sw/2} vhigh = {0.9 + sw/2}
 
 vdut vdd_dut 0 {vdd}
 vaux vdd_aux 0 {vdd}

@@ -20,19 +20,12 @@ class TableError(Exception):
 
 
 def specs(config):
-    """The [[spec]] rows of a configuration and of the file it includes, its kind, and the benches that hold the
+    """The [[spec]] rows of a configuration and of the files it includes, its kind, and the benches that hold the
     schematic of a drawn cell."""
     path = Path(config)
     if not path.is_file():
         raise TableError(f"{config}: no such configuration")
-    data = tomllib.loads(path.read_text())
-    tables = [data]
-    if "include" in data:
-        # as in signoff, the included file is named from the project's top folder, where this runs
-        include = Path(data["include"])
-        if not include.is_file():
-            raise TableError(f"{config}: included file {include} is missing")
-        tables.insert(0, tomllib.loads(include.read_text()))
+    tables = included(path, tomllib.loads(path.read_text()))
     rows = [spec for table in tables for spec in table.get("spec", [])]
     kind = next((table["kind"] for table in tables if "kind" in table), None)
     names, files = [], set()
@@ -44,6 +37,20 @@ def specs(config):
     schematic = {bench["name"] for table in tables for bench in table.get("bench", [])
                  if "deck" in bench and includes(Path(bench["deck"])) & files}
     return rows, kind, names, schematic
+
+
+def included(path, data):
+    """A configuration's tables, those of the files that it includes (one name or a list) coming first, and of
+    the files that those include in turn."""
+    names = data.get("include", [])
+    tables = []
+    for name in [names] if isinstance(names, str) else names:
+        # as in signoff, an included file is named from the project's top folder, where this runs
+        include = Path(name)
+        if not include.is_file():
+            raise TableError(f"{path}: included file {include} is missing")
+        tables += included(include, tomllib.loads(include.read_text()))
+    return tables + [data]
 
 
 def includes(deck, seen=None):

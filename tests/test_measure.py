@@ -241,7 +241,7 @@ def triangle_run(rise_level, fall_level, lag=0.0):
     begin = offset.turn()
     time = np.arange(0, begin + 2 * offset.SETTLE + 2 * offset.RAMP, 0.1e-9)
     corners = offset.points()
-    values = {"{vone}": 0.92, "{vzero}": 0.88, "{vlow}": 0.89, "{vhigh}": 0.91}
+    values = {"{vone}": 0.92, "{vzero}": 0.88, "{vlow}": 0.88, "{vhigh}": 0.92}
     stimulus = np.interp(time, [t for t, _ in corners], [values[level] for _, level in corners])
     rising = np.gradient(stimulus) > 0
     out = np.zeros_like(time)
@@ -269,8 +269,18 @@ def test_slice_level_needs_one_crossing_each_way():
         offset.slice_level(time, stimulus, out, VDD)
 
 
-def offset_waves(flip_at=None):
-    time, stimulus, out = triangle_run(0.904, 0.900)
+def test_slice_level_outside_the_eye_is_told_apart():
+    time, stimulus, out = triangle_run(0.95, 0.94)
+    with pytest.raises(offset.OutsideEye):
+        offset.slice_level(time, stimulus, out, VDD)
+    time, stimulus, out = triangle_run(0.904, 0.85)
+    with pytest.raises(MeasureError) as error:
+        offset.slice_level(time, stimulus, out, VDD)
+    assert not isinstance(error.value, offset.OutsideEye)
+
+
+def offset_waves(flip_at=None, rise_level=0.904, fall_level=0.900):
+    time, stimulus, out = triangle_run(rise_level, fall_level)
     bits = pattern.prbs7(offset.ACQUIRE_BITS)
     for index, bit in enumerate(bits):
         inside = (time >= pattern.START + index * pattern.BIT) & (time < pattern.START + (index + 1) * pattern.BIT)
@@ -281,7 +291,8 @@ def offset_waves(flip_at=None):
 
 
 def test_offset_splits_into_holds_tiamp_and_comparator():
-    figures = offset.figures(offset_waves(), VDD, 0.04)
+    figures, outside = offset.figures(offset_waves(), VDD, 0.04)
+    assert outside is None
     assert figures["slice_mv"] == pytest.approx(2.0, abs=0.05)
     assert figures["vpk_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["vbt_mv"] == pytest.approx(1.0, abs=0.01)
@@ -292,8 +303,17 @@ def test_offset_splits_into_holds_tiamp_and_comparator():
 
 def test_offset_counts_bit_errors_after_the_window_only():
     late = int((offset.WINDOW + 5 * pattern.BIT) // pattern.BIT)
-    assert offset.figures(offset_waves(flip_at=late), VDD, 0.04)["bit_errors"] == 1
-    assert offset.figures(offset_waves(flip_at=10), VDD, 0.04)["bit_errors"] == 0
+    assert offset.figures(offset_waves(flip_at=late), VDD, 0.04)[0]["bit_errors"] == 1
+    assert offset.figures(offset_waves(flip_at=10), VDD, 0.04)[0]["bit_errors"] == 0
+
+
+def test_offset_outside_the_eye_keeps_the_bit_errors_and_gives_no_level():
+    late = int((offset.WINDOW + 5 * pattern.BIT) // pattern.BIT)
+    figures, outside = offset.figures(offset_waves(flip_at=late, rise_level=0.95, fall_level=0.94), VDD, 0.04)
+    assert "outside" in outside
+    assert "slice_mv" not in figures and "comparator_mv" not in figures
+    assert figures["bit_errors"] == 1
+    assert figures["vpk_mv"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_offset_needs_the_holds():

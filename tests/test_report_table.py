@@ -87,3 +87,21 @@ def test_missing_deck_fails(here):
     (here / "tiamp_dc.sp").unlink()
     with pytest.raises(table.TableError, match="no such deck"):
         lines(here)
+
+
+def test_rows_and_views_from_a_list_of_included_files(here):
+    before = lines(here)
+    text = (here / "mini.toml").read_text()
+    first_view = text.index("[[cell]]")
+    first_spec = text.index("[[spec]]")
+    first_bench = text.index("[[bench]]")
+    (here / "views.toml").write_text(text[first_view:first_spec] + text[first_bench:])
+    (here / "mini.toml").write_text('include = ["mini.limits.toml", "views.toml"]\n\n' + text[first_spec:first_bench])
+    assert lines(here) == before
+
+
+def test_missing_file_in_an_include_list_fails(here):
+    text = (here / "mini.toml").read_text()
+    (here / "mini.toml").write_text(text.replace('include = "mini.limits.toml"', 'include = ["mini.limits.toml", "views.toml"]'))
+    with pytest.raises(table.TableError, match="views.toml is missing"):
+        lines(here)

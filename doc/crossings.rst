@@ -30,9 +30,12 @@ capacitors, ff at 1.98 V and 85 C with low ones) tie supply, temperature and pas
 
 The configuration crossings/slicer.toml includes signoff/slicer.toml and adds the two passives corners,
 and `--at` pins supply and temperature, so each bench runs once per crossing (prbs four times, at both
-swings and polarities). The runs are outside CI. The rows of signoff/slicer.toml that end in
-_fast_low_supply, _typical_range and _slow_hot hold the figures of the first three crossings in every
-sign-off run.
+swings and polarities). The runs are outside CI. In every sign-off run the rows of
+signoff/slicer.toml that end in _fast_low_supply, _typical_range and _slow_hot hold every bench's
+figures at the first three crossings of the table (the tt rows at -40 C as well as 27 C); the rows
+ending in _typical_hot, _slow_high_supply and _fast_cold hold the prbs testbench at the other crossings
+of 1.62 and 1.98 V with -40 and 85 C, and signoff/passives.toml holds it at the two passives
+crossings. The other benches at those crossings run only here.
 
 Results
 -------
@@ -341,8 +344,14 @@ below, and one of them was mended.
 * ss at 1.62 V and 85 C: acquisition at 300 mV swing was 404 to 412 ns, because THR overshot by up to
   0.3 V after READY (design notes, THR far off after READY at ss, 85 C). The TIAMP's tail kick was cut
   from 900 to 240 uA, which gives 324 to 339 ns. The rows ending in _slow_hot keep this crossing.
-* Every failing figure of the second run is a detector figure at 40 mV swing (acquisition, thr_err_40,
-  THR ripple, hold errors, overshoot) that also fails at the corners and stands in signoff/pending, the
+* In the second run the threshold error at 40 mV, met at the three corners, failed at four crossings:
+  12.32 and 4.814 mV with ff devices at 1.62 V (-40 and 85 C), 3.185 mV with ss devices and low
+  passives, and 2.688 mV at tt, 1.98 V, 27 C. The two holds' static shifts cancel in THR only near the
+  corners (design notes, Static shifts that did not cancel in THR). Rows at every crossing of 1.62 and
+  1.98 V with -40 and 85 C and at the two passives crossings now gate it in every sign-off run, and
+  those that miss stand in signoff/pending.
+* The other failing figures of the second run are detector figures at 40 mV swing (acquisition, THR
+  ripple, hold errors, overshoot) that also fail at the corners and stand in signoff/pending, the
   bottom detector's margin at ff, 85 C, 1.62 V (pending as bottom_pm_fast_low_supply), and the bottom
-  hold's error at 300 mV with ss devices and low passives (15.7 mV against 15), listed under the item
-  crossings in signoff/pending.
+  hold's error at 300 mV with ss devices and low passives (15.7 mV against 15), which the row
+  bottom_error_300_passives of signoff/passives.toml now gates and signoff/pending lists.

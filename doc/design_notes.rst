@@ -102,6 +102,12 @@ Static shifts that did not cancel in THR
    to 0.62 mV at every corner. The individual shifts remain (-6.9 and +6.0 mV at ss, +8.7 and -9.0 mV at
    ff), and the stronger bottom loop drives a larger follower pulse at each falling edge of IN at ff,
    which through the 2 kohm series resistor raises the end-of-attack overshoot at 300 mV to 22 to 25 mV.
+   Tuned at the three corner points, the two shifts do not cancel between them. ``signoff sim`` of prbs
+   on the cells of commit ad55278 gave thr_err at 40 mV of 2.5 to 5.3 mV at 1.98 V (tt at 85 C, ss at
+   -40 and 85 C, ff at -40 C, where VBT sits 14.1 mV below the bottom) and 3.5 mV with ss devices and low
+   passives; at ff, 1.62 V, -40 C it is 12.7 mV, and one of the offset testbench's 30 mismatch samples
+   there holds THR outside the eye and fails to slice a 40 mV burst (13 bits wrong after 400 ns). Not
+   mended: see Replica servo on both holds and the two replica studies below.
 
 Bottom loop margin at ff with VDD at 1.62 V (open)
    With fast devices at 85 C and 1.62 V the bottom detector's loop has 43.8 degrees at the largest
@@ -160,6 +166,25 @@ Lower bleed on both holds (studied, not taken)
    ripple, crept over microseconds. The hold errors grew, since a follower at rest then carries more than
    its bleed: VPK sat 5.5 to 6.2 mV above the peak at tt and 12.8 to 13.9 mV at ff. A lower bleed is
    only useful once each follower's rest is referred to the follower itself.
+
+Replica servo on both holds (studied, not taken)
+   Each OTA was given a replica of itself with both inputs on FB, driving a replica follower at the
+   bleed, and a servo that sets a correction current (into the gate for the peak, into the balance sink
+   for the bottom) until the replica follower's source sits at FB, so that the static shift follows the
+   follower over supply and temperature. In copies of the cells, ngspice dc runs at tt, at ss and ff
+   with both passives pairings, at 1.62 and 1.98 V and -40, 27 and 85 C (25 conditions) gave static
+   shifts of -0.36 to 0.00 mV for the peak (was -5.1 to +13.1) and -0.24 to +0.30 mV for the bottom (was
+   -1.2 to -30.4) at 40 mV, and det_loop gave 49.2 degrees or more for the peak and 45.4 for the bottom.
+   It was not taken, for three reasons. In prbs at 40 mV the holds no longer reached their extremes on
+   short runs: VPK sat 2.1 to 3.3 mV below the peak and VBT 10.8 to 16.1 mV above the bottom at ss
+   (3.9 to 4.7 mV at ff, 1.98 V, -40 C), which put THR about 4.7 mV off at ss, where thr_err_40 is met
+   now; with the static shift gone, each gate's rest 0.2 to 0.3 V past turn-off sets the error. The
+   bottom servo settled 0.4 to 1 us after PD release. The replicas added mismatch: over 40 samples at
+   tt the sigma of the peak hold rose from 3.76 to 5.44 mV and of the bottom from 2.51 to 4.41 mV, and
+   the offset testbench at tt gave 4.02 mV with the peak's replica alone, against 4. A peak replica four
+   times wider with longer mirrors brought its sigma to 3.10 mV; its loop margin was not run. What the
+   holds still need is a rest referred to the replica gate, a few tens of millivolts past turn-off, so
+   that each refreshes on every bit.
 
 Clear ladder
 ------------

@@ -323,3 +323,23 @@ specification and the plan, by hand calculation and single-device ngspice sweeps
      - minor
      - the bleed stays at 50 nA, which droops 1.2 mV over the longest run at tt on 2.4 pF, over the 0.5 mV asked; a 12 nA bleed met the droop but raised the hold errors to 13.9 mV at ff (design notes, Lower bleed on both holds); pending with the detector rows
      - row thr_ripple_40 at ff and at the crossing rows
+
+Findings on the built slicer
+----------------------------
+
+Faults that runs of the built slicer showed after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - 1.98 V crossings, ss with low passives, 40 mV: thr_err 2.5 to 5.3 mV; one mismatch sample at ff, 1.62 V, -40 C misses.
+     - serious
+     - not mended; replica servo not taken
+     - prbs crossing rows, signoff/passives.toml, ff offset rows

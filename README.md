@@ -34,9 +34,13 @@ gates with junction areas and estimated wire loads, around the netlist extracted
 threshold core (TIAMP and comparator); "schematic" is a testbench that holds the core's own schematics
 (tiamp_dc, which reads the split tails' currents). No figure is from the model, which is not built yet.
 The core's row comes first, then the slicer's locked rows (slice_tt to logic_routing), then the
-project's own rows from the design reviews; rows ending in _fast_low_supply, _typical_range and
-_slow_hot hold the crossings of supply and temperature inside the specified range that no corner
-reaches. Where is the case that gave the worst figure.
+project's own rows from the design reviews. Rows ending in _fast_low_supply, _typical_range,
+_slow_hot, _typical_hot, _slow_high_supply and _fast_cold hold some of the crossings of supply and
+temperature that no corner reaches: the prbs rows hold every crossing of 1.62 and 1.98 V with -40 and
+85 C for tt, ss and ff devices, while the loop, TIAMP and start-up rows hold only ff at 1.62 V (-40 and
+85 C), tt at 1.62 and 1.98 V (-40 and 27 C) and ss at 1.62 V and 85 C, and `make crossings` runs their
+other crossings outside CI. The rows of signoff/passives.toml hold the prbs testbench at the two
+passives crossings. Where is the case that gave the worst figure.
 
 | Row | What | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|---|

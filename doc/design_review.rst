@@ -343,3 +343,8 @@ Faults that runs of the built slicer showed after the reviews above.
      - serious
      - not mended; replica servo not taken
      - prbs crossing rows, signoff/passives.toml, ff offset rows
+   * - 40
+     - Unstated: start-up on a fast VDD ramp, RST after a VDD dip, and sf and fs, where 40 mV is not sliced.
+     - moderate
+     - the README states each
+     - README (supply dips, start-up, crossing rows)

@@ -40,7 +40,12 @@ temperature that no corner reaches: the prbs rows hold every crossing of 1.62 an
 85 C for tt, ss and ff devices, while the loop, TIAMP and start-up rows hold only ff at 1.62 V (-40 and
 85 C), tt at 1.62 and 1.98 V (-40 and 27 C) and ss at 1.62 V and 85 C, and `make crossings` runs their
 other crossings outside CI. The rows of signoff/passives.toml hold the prbs testbench at the two
-passives crossings. Where is the case that gave the worst figure.
+passives crossings. No row holds the skewed corners sf and fs. At them, at 1.62 V, -40 C and at
+1.98 V, 85 C, THR sits 19.6 to 70.5 mV off the midpoint of a 40 mV burst, which is not sliced (28 to
+66 of 131 bits wrong after 400 ns), while a 300 mV burst is (`signoff sim` of prbs on a scratch
+configuration with those four corners, cells of commit ad55278, schematic with the core extracted; at
+fs the testbench found no trip point, so its bit_errors function counted the bits on the waveforms).
+Where is the case that gave the worst figure.
 
 | Row | What | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|---|
@@ -143,7 +148,13 @@ means that what failed is all on the pending list.
 
 After power-up the slicer needs one RST pulse (at least 25 ns) once VDD is within 1.62 to 1.98 V: on a
 supply ramp READY rises near VDD = 1 V, and the clear levels taken at that supply leave VBT below the
-bottom of a 40 mV burst (row ramp_slice, 24 bit errors without RST; row reset_slice, none with it).
+bottom of a 40 mV burst (row ramp_slice, 24 bit errors without RST; row reset_slice, none with it). The
+same RST is needed after any dip of VDD below 1.62 V, during a burst or between bursts. READY does not
+fall on such a dip, so neither the clear nor the TIAMP's start-up kick runs again until RST is asserted.
+
+Bias start-up (the rows named startup) is measured from power-down release with VDD present and on a
+10 us VDD ramp with PD and RST low. On a supply ramp of some tens of nanoseconds it takes longer than the
+100 ns of the row at ss and 85 C.
 
 ## Pins
 

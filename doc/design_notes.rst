@@ -376,6 +376,12 @@ Time of make check on the extracted core
    testbench at tt). The two configurations now run side by side, so that the core's three delay runs
    share the cores with the slicer's runs instead of going first. The .ci/run on a clean clone of
    commit 6c754d9 then took 28 min 31 s, with every figure but the noise rows' unchanged.
+   The rows of commit 25dcc6d, prbs at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss
+   and ff (20 runs), prbs at the two passives crossings (8 runs) and the offset testbench's 30 mismatch
+   samples at ff, 1.62 V, -40 C, took the .ci/run on a clean clone of commit 95953dc to 68 min 31 s.
+   Summed over the run folders' times, the slicer's 60 prbs runs took 346 minutes and the 8 passives
+   runs 107, with the three configurations' runs sharing the 8 cores (a load of about 19). The rows stay in CI, since they
+   gate figures that no corner reaches; CI is over its 30-minute aim (open).
 
 Runt pulse on OUT when the clear ends (open)
    In the prbs testbench at tt with 40 mV swing and polarity 1 (the .ci/run on a clean clone of commit

@@ -20,8 +20,8 @@ class TableError(Exception):
 
 
 def specs(config):
-    """The [[spec]] rows of a configuration and of the files it includes, its kind, and the benches that hold the
-    schematic of a drawn cell."""
+    """The [[spec]] rows of a configuration and of the files it includes, its kind, its drawn cells, the benches
+    that hold the schematic of a drawn cell, and the names of all its benches."""
     path = Path(config)
     if not path.is_file():
         raise TableError(f"{config}: no such configuration")
@@ -34,9 +34,9 @@ def specs(config):
             if "layout" in cell:
                 names.append(cell["name"])
                 files |= {cell["schematic"]} if isinstance(cell["schematic"], str) else set(cell["schematic"])
-    schematic = {bench["name"] for table in tables for bench in table.get("bench", [])
-                 if "deck" in bench and includes(Path(bench["deck"])) & files}
-    return rows, kind, names, schematic
+    benches = [bench for table in tables for bench in table.get("bench", [])]
+    schematic = {bench["name"] for bench in benches if "deck" in bench and includes(Path(bench["deck"])) & files}
+    return rows, kind, names, schematic, {bench["name"] for bench in benches}
 
 
 def included(path, data):
@@ -100,14 +100,17 @@ def cells(line):
     return [cell.strip() for cell in line[1:-1].split("|")]
 
 
-def status(row, key, keys):
+def status(row, key, keys, built):
+    """A row's status; built says whether the configuration has the bench that the row reads."""
     text = row["Status"]
     if text.startswith("met"):
         return "met"
     if "(stretch)" in text:
         return "missed (stretch, gates nothing)"
     if key in keys:
-        return "pending" if text.startswith("missed") else "pending (not built)"
+        if text.startswith("missed"):
+            return "pending"
+        return "pending (not measured)" if built else "pending (not built)"
     if text.startswith(("missed", "not measured")):
         return "missed"
     raise TableError(f"{key}: status {text!r} not understood")
@@ -128,7 +131,7 @@ def rows(pending_path, pairs):
     keys = pending(pending_path)
     out = ["| Row | What | Limit | Worst | Where | Status | From |", "|---|---|---|---|---|---|---|"]
     for config, run in pairs:
-        spec_rows, kind, drawn, schematic = specs(config)
+        spec_rows, kind, drawn, schematic, benches = specs(config)
         name = Path(config).stem
         by_about = {}
         for spec in spec_rows:
@@ -145,7 +148,7 @@ def rows(pending_path, pairs):
             worst = f"{row['Worst']} {row['Unit']}".strip() if measured else "none"
             label = spec["name"] if kind != "analog" else f"{spec['name']} ({name})"
             out.append(f"| {label} | {row['Row']} | {row['Limit']} | {worst} | {row['Where'] or '-'} | "
-                       f"{status(row, key, keys)} | {source(spec, kind, drawn, schematic, measured)} |")
+                       f"{status(row, key, keys, spec['figure'].split('.')[0] in benches)} | {source(spec, kind, drawn, schematic, measured)} |")
         missing = {spec["name"] for spec in spec_rows} - {by_about[row["Row"]]["name"] for row in table}
         if missing:
             raise TableError(f"{run}: no figure line for {', '.join(sorted(missing))}")

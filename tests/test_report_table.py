@@ -27,6 +27,7 @@ def test_status_and_source_of_each_row(here):
                             "schematic, core extracted |")
     assert "| 1450 ns | ss polarity=-1 swing=0.04 | pending | schematic, core extracted |" in out["acquisition"]
     assert out["model_agreement"].endswith("| at most 2 | none | - | pending (not built) | - |")
+    assert out["thr_mean"].endswith("| at most 2 | none | - | pending (not measured) | - |")
     assert out["tail_ratio"].endswith("| 1.308 % | ss | met | schematic |")
     assert "| missed (stretch, gates nothing) |" in out["noise_stretch"]
     assert out["cmp_delay (mini_core)"].endswith("| 2.3097 ns | ss | met | extracted layout |")
@@ -39,7 +40,7 @@ def test_a_missed_row_off_the_pending_list_stays_missed(here):
 def test_order_follows_the_run_table(here):
     names = list(lines(here))
     assert names == ["slice", "acquisition", "model_agreement", "tail_ratio", "noise_stretch", "overshoot_40",
-                     "cmp_delay (mini_core)"]
+                     "thr_mean", "cmp_delay (mini_core)"]
 
 
 def test_missing_table_fails(here):

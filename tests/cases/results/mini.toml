@@ -38,3 +38,10 @@ deck = "tiamp_dc.sp"
 [[bench]]
 name = "noise"
 deck = "noise.sp"
+
+[[spec]]
+name = "thr_mean"
+figure = "prbs.thr_shift_mv"
+max = 2
+unit = "mV"
+about = "mean threshold shift, a row whose runs gave no value"

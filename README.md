@@ -20,21 +20,22 @@ it. A self-biased bias cell feeds every block and raises READY once its currents
 
 ## Results
 
-The figures below come from one run, the .ci/run of 2026-12-25 on a clean clone of commit e32a016 with
-an empty HOME and a copy of the shared folder beside it (`make check`, 28 min 14 s on 8 cores), which
-ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/slicer.toml: every row that misses
-is in signoff/pending with its reason and its attempts. The commit after it changes only this README
-and the design notes. The table was typed out by `make results` (report/table.py) from the tables that
-run wrote (build/signoff/core/spec/table.md and build/signoff/slicer/spec/table.md). Every figure but
-the noise rows' is the same as in `make check` on commit c4d1fa0, which signoff/pending cites; the
-noise testbench has since found its trip point in fewer dc steps (0.33498 against 0.33505 mV rms at ff).
+The figures below come from one run, the .ci/run of 2026-12-25 on a clean clone of commit 95953dc with
+an empty HOME and a copy of the shared folder beside it (`make check`, 68 min 31 s on 8 cores), which
+ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/slicer.toml and
+signoff/passives.toml: every row that misses is in signoff/pending with its reason and its attempts.
+The commit after it changes only this README, the design notes, and report.table and its tests: it now marks a
+pending row whose bench ran but gave no value as "pending (not measured)" rather than "pending (not
+built)". The table was typed out by `make results` (report/table.py) from the tables that run wrote
+(build/signoff/NAME/spec/table.md for core, slicer and passives). Every figure that signoff/pending
+cites is the same in this run.
 From says what was simulated: "extracted layout" is the threshold core alone in signoff/core.toml;
 "schematic, core extracted" is transistor-level SPICE of the bias cell, the detectors and the clear
 gates with junction areas and estimated wire loads, around the netlist extracted from the drawn
 threshold core (TIAMP and comparator); "schematic" is a testbench that holds the core's own schematics
 (tiamp_dc, which reads the split tails' currents). No figure is from the model, which is not built yet.
-The core's row comes first, then the slicer's locked rows (slice_tt to logic_routing), then the
-project's own rows from the design reviews. Rows ending in _fast_low_supply, _typical_range,
+The core's row comes first, then the passives rows (signoff/passives.toml), the slicer's locked rows
+(slice_tt to logic_routing) and the project's own rows from the design reviews. Rows ending in _fast_low_supply, _typical_range,
 _slow_hot, _typical_hot, _slow_high_supply and _fast_cold hold some of the crossings of supply and
 temperature that no corner reaches: the prbs rows hold every crossing of 1.62 and 1.98 V with -40 and
 85 C for tt, ss and ff devices, while the loop, TIAMP and start-up rows hold only ff at 1.62 V (-40 and
@@ -50,13 +51,24 @@ Where is the case that gave the worst figure.
 | Row | What | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|---|
 | cmp_delay (core) | comparator delay at 10 mV overdrive, worst edge, on the extracted core | at most 2.5 | 2.3097 ns | ss | met | extracted layout |
+| slice_passives | PRBS7 bit errors after 400 ns, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 0 | 0 | ss_passives_low polarity=1 swing=0.04 | met | schematic, core extracted |
+| thr_err_40_passives | systematic threshold error, 40 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 2 | 3.5257 mV | ss_passives_low polarity=1 swing=0.04 | pending | schematic, core extracted |
+| thr_err_300_passives | systematic threshold error, 300 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 15 | 3.2495 mV | ff_passives_high polarity=1 swing=0.3 | met | schematic, core extracted |
+| acquisition_passives | acquisition from release of power-down and reset, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 400 | 1396.2 ns | ff_passives_high polarity=1 swing=0.04 | pending | schematic, core extracted |
+| thr_ripple_40_passives | THR's peak excursion after 400 ns, 40 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 1 | 3.0989 mV | ff_passives_high polarity=1 swing=0.04 | pending | schematic, core extracted |
+| peak_error_40_passives | mean VPK less the input's peak, 40 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 2 | 9.9083 mV | ff_passives_high polarity=1 swing=0.04 | pending | schematic, core extracted |
+| bottom_error_40_passives | mean VBT less the input's bottom, 40 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 2 | 9.3901 mV | ff_passives_high polarity=-1 swing=0.04 | pending | schematic, core extracted |
+| peak_error_300_passives | mean VPK less the input's peak, 300 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 15 | 12.045 mV | ss_passives_low polarity=-1 swing=0.3 | met | schematic, core extracted |
+| bottom_error_300_passives | mean VBT less the input's bottom, 300 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 15 | 15.56 mV | ss_passives_low polarity=1 swing=0.3 | pending | schematic, core extracted |
+| overshoot_40_passives | end-of-attack overshoot of the worse hold, 40 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 2 | 7.442 mV | ff_passives_high polarity=1 swing=0.04 | pending | schematic, core extracted |
+| overshoot_300_passives | end-of-attack overshoot of the worse hold, 300 mV swing, ss devices with low passives at 1.62 V, -40 C and ff devices with high passives at 1.98 V, 85 C | at most 15 | 22.456 mV | ff_passives_high polarity=-1 swing=0.3 | pending | schematic, core extracted |
 | slice_tt | PRBS7 bit errors after 400 ns, typical corner | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
 | slice | PRBS7 bit errors after 400 ns | at most 0 | 0 | tt polarity=1 swing=0.04 | met | schematic, core extracted |
 | noise | input-referred noise at the trip point, 1 kHz to 500 MHz (.noise estimate) | at most 0.5 | 0.33498 mV rms | ff | met | schematic, core extracted |
 | noise_stretch | input-referred noise, stretch goal | at most 0.3 | 0.33498 mV rms | ff | missed (stretch, gates nothing) | schematic, core extracted |
 | thr_err_40 | systematic threshold error during PRBS7, 40 mV swing | at most 2 | 0.85929 mV | ss polarity=1 swing=0.04 | met | schematic, core extracted |
 | thr_err_300 | systematic threshold error during PRBS7, 300 mV swing | at most 15 | 3.9304 mV | ff polarity=1 swing=0.3 | met | schematic, core extracted |
-| offset_sigma | slicing offset sigma, detectors through comparator (mismatch) | at most 4 | 2.6223 mV | tt swing=0.04, sigma of 30 samples | met | schematic, core extracted |
+| offset_sigma | slicing offset sigma, detectors through comparator (mismatch) | at most 4 | 2.6103 mV | tt swing=0.3, sigma of 30 samples | met | schematic, core extracted |
 | cmp_delay | comparator delay at 10 mV overdrive, worst edge | at most 2.5 | 2.2501 ns | ss | met | schematic, core extracted |
 | acquisition | acquisition from release of power-down and reset | at most 400 | 1450 ns | ss polarity=-1 swing=0.04 | pending | schematic, core extracted |
 | pd_current | power-down supply current, fast corner, 85 C | at most 5 | 0.70329 uA | ff | met | schematic, core extracted |
@@ -80,6 +92,9 @@ Where is the case that gave the worst figure.
 | bottom_error_300 | mean VBT less the input's bottom, 300 mV swing | at most 15 | 17.253 mV | ss polarity=1 swing=0.3 | pending | schematic, core extracted |
 | thr_ripple_40 | THR's peak excursion after 400 ns, 40 mV swing; half the 2 mV band that acquisition holds THR to | at most 1 | 4.0802 mV | ss polarity=-1 swing=0.04 | pending | schematic, core extracted |
 | offset_slice | bit errors after 400 ns of every mismatch sample of the offset testbench | at most 0 | 0 | tt swing=0.04 sample 1 | met | schematic, core extracted |
+| offset_slice_fast_low_supply | bit errors after 400 ns of every mismatch sample, 40 mV swing, at ff, 1.62 V, -40 C | at most 0 | 13 | ff swing=0.04 temp=-40 vdd=1.62 sample 10 | pending | schematic, core extracted |
+| offset_mean_fast_low_supply | mean slicing offset of the mismatch samples, the systematic threshold error, 40 mV swing, at ff, 1.62 V, -40 C | at least -2, at most 2 | none | - | pending (not measured) | - |
+| offset_sigma_fast_low_supply | slicing offset sigma of the mismatch samples, 40 mV swing, at ff, 1.62 V, -40 C | at most 4 | none | - | pending (not measured) | - |
 | tail_ratio | worst split-tail imbalance at 300 mV swing (side against side, pair against pair); 1.5 % across 10 kohm at 20 uA is 1.5 mV of pair offset, half the TIAMP's 3 mV share of thr_err_300 | at most 1.5 | 1.308 % | ss | met | schematic |
 | bottom_tail_vsd | bottom OTA tail Vsd with VBT at 0.88 V, enough to saturate a weak-inversion tail | at least 0.1 | 0.11424 V | ss | met | schematic, core extracted |
 | clear_time | CLR held after PD falls, whatever READY does | at least 25 | 57.29 ns | ff | met | schematic, core extracted |
@@ -133,6 +148,39 @@ Where is the case that gave the worst figure.
 | bottom_pm_slow_hot | bottom detector loop margin, lowest over the follower currents, at ss, 1.62 V, 85 C | at least 45 | 48.704 deg | ss temp=85 vdd=1.62 | met | schematic, core extracted |
 | bottom_tail_vsd_slow_hot | bottom OTA tail Vsd with VBT at 0.88 V, at ss, 1.62 V, 85 C | at least 0.1 | 0.29232 V | ss temp=85 vdd=1.62 | met | schematic, core extracted |
 | startup_slow_hot | bias start-up, from power-down release or supply ramp, at ss, 1.62 V, 85 C | at most 100 | 98.811 ns | ss temp=85 | met | schematic, core extracted |
+| slice_typical_hot | PRBS7 bit errors after 400 ns, at tt, 1.62 and 1.98 V, 85 C | at most 0 | 0 | tt polarity=1 swing=0.04 temp=85 vdd=1.62 | met | schematic, core extracted |
+| thr_err_40_typical_hot | systematic threshold error, 40 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 2 | 2.958 mV | tt polarity=1 swing=0.04 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| thr_err_300_typical_hot | systematic threshold error, 300 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 15 | 6.0389 mV | tt polarity=1 swing=0.3 temp=85 vdd=1.98 | met | schematic, core extracted |
+| acquisition_typical_hot | acquisition from release of power-down and reset, at tt, 1.62 and 1.98 V, 85 C | at most 400 | 1272.4 ns | tt polarity=1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| thr_ripple_40_typical_hot | THR's peak excursion after 400 ns, 40 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 1 | 3.1464 mV | tt polarity=1 swing=0.04 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| peak_error_40_typical_hot | mean VPK less the input's peak, 40 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 2 | 8.2642 mV | tt polarity=1 swing=0.04 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| bottom_error_40_typical_hot | mean VBT less the input's bottom, 40 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 2 | 4.2952 mV | tt polarity=-1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| peak_error_300_typical_hot | mean VPK less the input's peak, 300 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 15 | 4.7125 mV | tt polarity=-1 swing=0.3 temp=85 vdd=1.62 | met | schematic, core extracted |
+| bottom_error_300_typical_hot | mean VBT less the input's bottom, 300 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 15 | 6.7187 mV | tt polarity=1 swing=0.3 temp=85 vdd=1.98 | met | schematic, core extracted |
+| overshoot_40_typical_hot | end-of-attack overshoot of the worse hold, 40 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 2 | 7.6719 mV | tt polarity=1 swing=0.04 temp=85 vdd=1.62 | pending | schematic, core extracted |
+| overshoot_300_typical_hot | end-of-attack overshoot of the worse hold, 300 mV swing, at tt, 1.62 and 1.98 V, 85 C | at most 15 | 18.172 mV | tt polarity=-1 swing=0.3 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| slice_slow_high_supply | PRBS7 bit errors after 400 ns, at ss, 1.98 V, -40 and 85 C | at most 0 | 0 | ss polarity=1 swing=0.04 temp=-40 vdd=1.98 | met | schematic, core extracted |
+| thr_err_40_slow_high_supply | systematic threshold error, 40 mV swing, at ss, 1.98 V, -40 and 85 C | at most 2 | 4.8406 mV | ss polarity=1 swing=0.04 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| thr_err_300_slow_high_supply | systematic threshold error, 300 mV swing, at ss, 1.98 V, -40 and 85 C | at most 15 | 7.5094 mV | ss polarity=1 swing=0.3 temp=85 vdd=1.98 | met | schematic, core extracted |
+| acquisition_slow_high_supply | acquisition from release of power-down and reset, at ss, 1.98 V, -40 and 85 C | at most 400 | 1444 ns | ss polarity=1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| thr_ripple_40_slow_high_supply | THR's peak excursion after 400 ns, 40 mV swing, at ss, 1.98 V, -40 and 85 C | at most 1 | 3.287 mV | ss polarity=1 swing=0.04 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| peak_error_40_slow_high_supply | mean VPK less the input's peak, 40 mV swing, at ss, 1.98 V, -40 and 85 C | at most 2 | 7.4689 mV | ss polarity=-1 swing=0.04 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| bottom_error_40_slow_high_supply | mean VBT less the input's bottom, 40 mV swing, at ss, 1.98 V, -40 and 85 C | at most 2 | 3.9746 mV | ss polarity=1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| peak_error_300_slow_high_supply | mean VPK less the input's peak, 300 mV swing, at ss, 1.98 V, -40 and 85 C | at most 15 | 3.6722 mV | ss polarity=-1 swing=0.3 temp=85 vdd=1.98 | met | schematic, core extracted |
+| bottom_error_300_slow_high_supply | mean VBT less the input's bottom, 300 mV swing, at ss, 1.98 V, -40 and 85 C | at most 15 | 15.061 mV | ss polarity=1 swing=0.3 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| overshoot_40_slow_high_supply | end-of-attack overshoot of the worse hold, 40 mV swing, at ss, 1.98 V, -40 and 85 C | at most 2 | 6.5466 mV | ss polarity=-1 swing=0.04 temp=85 vdd=1.98 | pending | schematic, core extracted |
+| overshoot_300_slow_high_supply | end-of-attack overshoot of the worse hold, 300 mV swing, at ss, 1.98 V, -40 and 85 C | at most 15 | 10.601 mV | ss polarity=-1 swing=0.3 temp=85 vdd=1.98 | met | schematic, core extracted |
+| slice_fast_cold | PRBS7 bit errors after 400 ns, at ff, 1.98 V, -40 C | at most 0 | 0 | ff polarity=1 swing=0.04 temp=-40 vdd=1.98 | met | schematic, core extracted |
+| thr_err_40_fast_cold | systematic threshold error, 40 mV swing, at ff, 1.98 V, -40 C | at most 2 | 5.3336 mV | ff polarity=-1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| thr_err_300_fast_cold | systematic threshold error, 300 mV swing, at ff, 1.98 V, -40 C | at most 15 | 1.6295 mV | ff polarity=1 swing=0.3 temp=-40 vdd=1.98 | met | schematic, core extracted |
+| acquisition_fast_cold | acquisition from release of power-down and reset, at ff, 1.98 V, -40 C | at most 400 | 1270.3 ns | ff polarity=1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| thr_ripple_40_fast_cold | THR's peak excursion after 400 ns, 40 mV swing, at ff, 1.98 V, -40 C | at most 1 | 2.9876 mV | ff polarity=-1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| peak_error_40_fast_cold | mean VPK less the input's peak, 40 mV swing, at ff, 1.98 V, -40 C | at most 2 | 3.4449 mV | ff polarity=1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| bottom_error_40_fast_cold | mean VBT less the input's bottom, 40 mV swing, at ff, 1.98 V, -40 C | at most 2 | 14.08 mV | ff polarity=-1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| peak_error_300_fast_cold | mean VPK less the input's peak, 300 mV swing, at ff, 1.98 V, -40 C | at most 15 | 2.0933 mV | ff polarity=-1 swing=0.3 temp=-40 vdd=1.98 | met | schematic, core extracted |
+| bottom_error_300_fast_cold | mean VBT less the input's bottom, 300 mV swing, at ff, 1.98 V, -40 C | at most 15 | 3.1877 mV | ff polarity=1 swing=0.3 temp=-40 vdd=1.98 | met | schematic, core extracted |
+| overshoot_40_fast_cold | end-of-attack overshoot of the worse hold, 40 mV swing, at ff, 1.98 V, -40 C | at most 2 | 2.0767 mV | ff polarity=-1 swing=0.04 temp=-40 vdd=1.98 | pending | schematic, core extracted |
+| overshoot_300_fast_cold | end-of-attack overshoot of the worse hold, 300 mV swing, at ff, 1.98 V, -40 C | at most 15 | 3.0305 mV | ff polarity=-1 swing=0.3 temp=-40 vdd=1.98 | met | schematic, core extracted |
 | reset_current | supply current with RST held after power-down release, worse of IN at the common mode and at 0 V | at most 2 | 1.9548 mA | tt | met | schematic, core extracted |
 | reset_current_corners | supply current with RST held, printed at every corner; the limit binds at tt alone (row reset_current) | at most 2 | 2.452 mA | ff | missed (stretch, gates nothing) | schematic, core extracted |
 
@@ -190,10 +238,10 @@ needs Python builds the environment build/venv from requirements.txt first, so `
 `make check` work on a fresh clone. `make check` accepts SIGNOFF PASS or SIGNOFF OPEN and prints
 signoff/pending, the list of what is not met or not built yet. `make sim BENCH=noise CORNER=ss` runs
 one testbench at one corner while designing. `make crossings` runs outside CI; its
-table is in the document Crossings, in doc/. A whole `make check` takes about 29 minutes on 8 cores (28 min 14 s in the .ci/run above),
-just under the 30 minutes that CI aims at; on commit c4d1fa0, with the two configurations run one after
-the other and the noise testbench sweeping 301 dc points, it took 31 min 55 s (design notes, Time of
-make check on the extracted core).
+table is in the document Crossings, in doc/. A whole `make check` took 68 min 31 s on 8 cores in the .ci/run above, over the
+30 minutes that CI aims at: the prbs rows at the crossings of supply, temperature and passives and the
+30 mismatch samples at ff, 1.62 V, -40 C add 58 runs of the two longest testbenches (design notes,
+Time of make check on the extracted core).
 
 | Folder | Contents |
 |---|---|

@@ -6,3 +6,4 @@
 | worst split-tail imbalance | at most 1.5 | 1.308 | % | ss | 0.87 | 1.308 | met on the schematic |
 | input-referred noise, stretch goal | at most 0.3 | 0.335 | mV rms | ff | 0.26 | 0.335 | missed on the schematic (stretch) |
 | end-of-attack overshoot, 40 mV swing | at most 2 | 6.74 | mV | ff polarity=-1 swing=0.04 | 1.22 | 6.74 | missed on the schematic |
+| mean threshold shift, a row whose runs gave no value | at most 2 |  | mV |  |  |  | not measured |

@@ -174,14 +174,14 @@ Replica servo on both holds (studied, not taken)
    follower over supply and temperature. In copies of the cells, ngspice dc runs at tt, at ss and ff
    with both passives pairings, at 1.62 and 1.98 V and -40, 27 and 85 C (25 conditions) gave static
    shifts of -0.36 to 0.00 mV for the peak (was -5.1 to +13.1) and -0.24 to +0.30 mV for the bottom (was
-   -1.2 to -30.4) at 40 mV, and det_loop gave 49.2 degrees or more for the peak and 45.4 for the bottom.
+   -1.2 to -30.4) at 40 mV, and det_loop gave 49.2 degrees or more for the peak and 45.4 or more for the bottom.
    It was not taken, for three reasons. In prbs at 40 mV the holds no longer reached their extremes on
    short runs: VPK sat 2.1 to 3.3 mV below the peak and VBT 10.8 to 16.1 mV above the bottom at ss
    (3.9 to 4.7 mV at ff, 1.98 V, -40 C), which put THR about 4.7 mV off at ss, where thr_err_40 is met
    now; with the static shift gone, each gate's rest 0.2 to 0.3 V past turn-off sets the error. The
-   bottom servo settled 0.4 to 1 us after PD release. The replicas added mismatch: over 40 samples at
-   tt the sigma of the peak hold rose from 3.76 to 5.44 mV and of the bottom from 2.51 to 4.41 mV, and
-   the offset testbench at tt gave 4.02 mV with the peak's replica alone, against 4. A peak replica four
+   bottom servo settled 0.4 to 1 us after PD release. The replicas added mismatch: in dc mismatch runs
+   of 40 samples at tt the sigma of the peak hold rose from 3.76 to 5.44 mV and of the bottom from 2.51
+   to 4.41 mV, and the offset testbench at tt gave 4.02 mV with the peak's replica alone, against 4. A peak replica four
    times wider with longer mirrors brought its sigma to 3.10 mV; its loop margin was not run. What the
    holds still need is a rest referred to the replica gate, a few tens of millivolts past turn-off, so
    that each refreshes on every bit.
@@ -380,8 +380,8 @@ Time of make check on the extracted core
    and ff (20 runs), prbs at the two passives crossings (8 runs) and the offset testbench's 30 mismatch
    samples at ff, 1.62 V, -40 C, took the .ci/run on a clean clone of commit 95953dc to 68 min 31 s.
    Summed over the run folders' times, the slicer's 60 prbs runs took 346 minutes and the 8 passives
-   runs 107, with the three configurations' runs sharing the 8 cores (a load of about 19). The rows stay in CI, since they
-   gate figures that no corner reaches; CI is over its 30-minute aim (open).
+   runs 107, with the three configurations' runs sharing the 8 cores (a load of about 19). The rows stay
+   in CI, since they gate figures that no corner reaches; CI is over its 30-minute aim (open).
 
 Runt pulse on OUT when the clear ends (open)
    In the prbs testbench at tt with 40 mV swing and polarity 1 (the .ci/run on a clean clone of commit

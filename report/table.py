@@ -146,9 +146,10 @@ def rows(pending_path, pairs):
             key = f"{name}:spec:{spec['name']}"
             measured = row["Worst"] != ""
             worst = f"{row['Worst']} {row['Unit']}".strip() if measured else "none"
+            built = spec["figure"].split(".")[0] in benches
             label = spec["name"] if kind != "analog" else f"{spec['name']} ({name})"
             out.append(f"| {label} | {row['Row']} | {row['Limit']} | {worst} | {row['Where'] or '-'} | "
-                       f"{status(row, key, keys, spec['figure'].split('.')[0] in benches)} | {source(spec, kind, drawn, schematic, measured)} |")
+                       f"{status(row, key, keys, built)} | {source(spec, kind, drawn, schematic, measured)} |")
         missing = {spec["name"] for spec in spec_rows} - {by_about[row["Row"]]["name"] for row in table}
         if missing:
             raise TableError(f"{run}: no figure line for {', '.join(sorted(missing))}")

@@ -24,9 +24,9 @@ The figures below come from one run, the .ci/run of 2026-12-25 on a clean clone 
 an empty HOME and a copy of the shared folder beside it (`make check`, 68 min 31 s on 8 cores), which
 ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/slicer.toml and
 signoff/passives.toml: every row that misses is in signoff/pending with its reason and its attempts.
-The commit after it changes only this README, the design notes, and report.table and its tests: it now marks a
-pending row whose bench ran but gave no value as "pending (not measured)" rather than "pending (not
-built)". The table was typed out by `make results` (report/table.py) from the tables that run wrote
+The commits after it change only this README, the design notes, and report.table and its tests:
+report.table now marks a pending row whose bench ran but gave no value as "pending (not measured)"
+rather than "pending (not built)". The table was typed out by `make results` (report/table.py) from the tables that run wrote
 (build/signoff/NAME/spec/table.md for core, slicer and passives). Every figure that signoff/pending
 cites is the same in this run.
 From says what was simulated: "extracted layout" is the threshold core alone in signoff/core.toml;
@@ -35,12 +35,13 @@ gates with junction areas and estimated wire loads, around the netlist extracted
 threshold core (TIAMP and comparator); "schematic" is a testbench that holds the core's own schematics
 (tiamp_dc, which reads the split tails' currents). No figure is from the model, which is not built yet.
 The core's row comes first, then the passives rows (signoff/passives.toml), the slicer's locked rows
-(slice_tt to logic_routing) and the project's own rows from the design reviews. Rows ending in _fast_low_supply, _typical_range,
-_slow_hot, _typical_hot, _slow_high_supply and _fast_cold hold some of the crossings of supply and
-temperature that no corner reaches: the prbs rows hold every crossing of 1.62 and 1.98 V with -40 and
-85 C for tt, ss and ff devices, while the loop, TIAMP and start-up rows hold only ff at 1.62 V (-40 and
-85 C), tt at 1.62 and 1.98 V (-40 and 27 C) and ss at 1.62 V and 85 C, and `make crossings` runs their
-other crossings outside CI. The rows of signoff/passives.toml hold the prbs testbench at the two
+(slice_tt to logic_routing) and the project's own rows from the design reviews. Rows ending in
+_fast_low_supply, _typical_range, _slow_hot, _typical_hot, _slow_high_supply and _fast_cold hold some
+of the crossings of supply and temperature that no corner reaches: the prbs rows hold every crossing
+of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff devices; the loop margin, tail and start-up rows
+hold only ff at 1.62 V (-40 and 85 C), tt at 1.62 and 1.98 V (-40 and 27 C) and ss at 1.62 V and
+85 C, and `make crossings` runs their other crossings outside CI; the offset rows hold ff at 1.62 V,
+-40 C. The rows of signoff/passives.toml hold the prbs testbench at the two
 passives crossings. No row holds the skewed corners sf and fs. At them, at 1.62 V, -40 C and at
 1.98 V, 85 C, THR sits 19.6 to 70.5 mV off the midpoint of a 40 mV burst, which is not sliced (28 to
 66 of 131 bits wrong after 400 ns), while a 300 mV burst is (`signoff sim` of prbs on a scratch
@@ -238,10 +239,10 @@ needs Python builds the environment build/venv from requirements.txt first, so `
 `make check` work on a fresh clone. `make check` accepts SIGNOFF PASS or SIGNOFF OPEN and prints
 signoff/pending, the list of what is not met or not built yet. `make sim BENCH=noise CORNER=ss` runs
 one testbench at one corner while designing. `make crossings` runs outside CI; its
-table is in the document Crossings, in doc/. A whole `make check` took 68 min 31 s on 8 cores in the .ci/run above, over the
-30 minutes that CI aims at: the prbs rows at the crossings of supply, temperature and passives and the
-30 mismatch samples at ff, 1.62 V, -40 C add 58 runs of the two longest testbenches (design notes,
-Time of make check on the extracted core).
+table is in the document Crossings, in doc/. A whole `make check` took 68 min 31 s on 8 cores in
+the .ci/run above, over the 30 minutes that CI aims at: the prbs rows at the crossings of supply,
+temperature and passives add 28 runs of the longest testbench, and the mismatch rows at ff, 1.62 V,
+-40 C add 30 runs of the offset testbench (design notes, Time of make check on the extracted core).
 
 | Folder | Contents |
 |---|---|
@@ -252,5 +253,5 @@ Time of make check on the extracted core).
 | layout | core.tcl, the Magic script that draws the threshold core, and plot.py, which pictures it |
 | crossings | the configuration and table script of `make crossings` |
 | report | table.py, which types the results table out of a signoff run's tables |
-| signoff | the configurations (slicer of kind models, core of kind analog), the locked limits and the pending list |
+| signoff | the configurations (slicer and passives of kind models, core of kind analog), the files in signoff/parts that they share, the locked limits and the pending list |
 | doc | design review, design notes, plots |
